@@ -1,0 +1,1 @@
+"""Smiora measurement scripts run by the benches after ngspice."""

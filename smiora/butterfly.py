@@ -1,0 +1,88 @@
+"""Read and hold static noise margins from butterfly curves."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from smiora.waves import DataError, fail, load, report
+
+ROOT2 = np.sqrt(2.0)
+
+
+def curve(path):
+    waves = load(path, transient=False)
+    if waves.table.shape[1] != 2:
+        raise DataError(f"{path}: {waves.table.shape[1]} columns, expected the sweep and one output")
+    return waves.scale, waves.table[:, 1]
+
+
+def _rotated(x, y, path):
+    """Curve as u (along the diagonal) against increasing v (across it)."""
+    u = (x + y) / ROOT2
+    v = (y - x) / ROOT2
+    step = np.diff(v)
+    if np.all(step < 0):
+        return u[::-1], v[::-1]
+    if np.all(step > 0):
+        return u, v
+    raise DataError(f"{path}: curve is not monotonic along the 45 degree axis")
+
+
+def margins(qb_of_q, q_of_qb, names=("curve a", "curve b")):
+    """Largest square side in the upper-left (Q low) and lower-right (Q high) lobes.
+
+    qb_of_q is (Q, QB) with Q swept, q_of_qb is (QB, Q) with QB swept. A lobe
+    that is missing gives a negative side.
+    """
+    q_a, qb_a = qb_of_q
+    qb_b, q_b = q_of_qb
+    u_a, v_a = _rotated(np.asarray(q_a), np.asarray(qb_a), names[0])
+    u_b, v_b = _rotated(np.asarray(q_b), np.asarray(qb_b), names[1])
+
+    low = max(v_a[0], v_b[0])
+    high = min(v_a[-1], v_b[-1])
+    if not low < high:
+        raise DataError(f"{names[0]} and {names[1]} do not overlap")
+
+    if not low < 0 < high:
+        raise DataError(f"{names[0]} and {names[1]} do not reach both sides of the diagonal")
+
+    # Both curves are piecewise linear in v, so the gap is exact on the union of their knots
+    grid = np.union1d(v_a, v_b)
+    grid = np.union1d(grid[(grid >= low) & (grid <= high)], [low, 0.0, high])
+    gap = np.interp(grid, v_a, u_a) - np.interp(grid, v_b, u_b)
+
+    # We split the lobes at the diagonal because a monostable pair has no middle crossing.
+    # The short tails beyond each stable point then stay out of the other lobe, so a
+    # missing lobe comes out negative.
+    upper = gap[grid >= 0].max() / ROOT2
+    lower = -gap[grid <= 0].min() / ROOT2
+    return upper, lower
+
+
+def margin(directory, mode):
+    a = os.path.join(directory, f"{mode}_a.dat")
+    b = os.path.join(directory, f"{mode}_b.dat")
+    upper, lower = margins(curve(a), curve(b), names=(a, b))
+    return min(upper, lower)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="smiora.butterfly", description=__doc__)
+    parser.add_argument("directory", help="folder with read_a, read_b, hold_a and hold_b .dat")
+    args = parser.parse_args(argv)
+    try:
+        if not os.path.isdir(args.directory):
+            raise DataError(f"{args.directory}: no such folder")
+        read = margin(args.directory, "read")
+        hold = margin(args.directory, "hold")
+        report({"rnm_mv": 1000 * read, "hnm_mv": 1000 * hold})
+    except DataError as error:
+        return fail("smiora.butterfly", error)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+import shutil
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq, minimize_scalar
+
+from smiora.butterfly import curve, main, margins
+from smiora.waves import DataError
+
+VDD = 1.2
+
+
+def tanh_inverter(x):
+    return VDD / 2 * (1 - np.tanh(8 * (x - 0.6)))
+
+
+def tanh_margin():
+    """Largest square of the symmetric tanh butterfly, from its corner conditions.
+
+    The lower-left corner (f(y0), y0) sits on the Q inverter and the upper-right
+    corner (f(y0) + L, y0 + L) on the QB inverter, so L solves
+    y0 + L = f(f(y0) + L), and the margin is the largest such L over y0.
+    """
+    def side(y0):
+        return brentq(lambda size: tanh_inverter(tanh_inverter(y0) + size) - y0 - size, 0, VDD)
+
+    best = minimize_scalar(lambda y0: -side(y0), bounds=(0.6, VDD), method="bounded",
+                           options={"xatol": 1e-10})
+    return -best.fun
+
+
+def lobes(folder, mode):
+    return margins(curve(folder / f"{mode}_a.dat"), curve(folder / f"{mode}_b.dat"))
+
+
+def test_ramps_with_known_squares(call, cases):
+    # A ramp inverter falling from (p, VDD) to (p + w, 0) gives a square of side
+    # (VDD - p)(r - 1)/(r + 1) with r = VDD / w: 599 mV for p = 0.599, w = 0.002
+    # and 500 mV for p = 0.5, w = 0.2.
+    status, figures, _ = call(main, cases / "butterfly" / "steps")
+    assert status == 0
+    assert figures["rnm_mv"] == pytest.approx(599.0, abs=0.01)
+    assert figures["hnm_mv"] == pytest.approx(500.0, abs=0.01)
+
+
+def test_smaller_upper_lobe_is_picked(call, cases):
+    # QB inverter trips at Q = 0.4 and Q inverter at QB = 0.5, so the lobes are
+    # 0.4 V (Q low) and 0.5 V (Q high) wide, less about half the 2 mV ramp
+    upper, lower = lobes(cases / "butterfly" / "upper_small", "read")
+    assert upper == pytest.approx(0.4, abs=1e-3)
+    assert lower == pytest.approx(0.5, abs=1e-3)
+    status, figures, _ = call(main, cases / "butterfly" / "upper_small")
+    assert figures["rnm_mv"] == pytest.approx(400.0, abs=1.0)
+
+
+def test_smaller_lower_lobe_is_picked(call, cases):
+    # Trips at Q = 0.75 and QB = 0.7 give lobes of 0.5 V (Q low) and 0.45 V (Q high)
+    upper, lower = lobes(cases / "butterfly" / "lower_small", "read")
+    assert upper == pytest.approx(0.5, abs=1e-3)
+    assert lower == pytest.approx(0.45, abs=1e-3)
+    status, figures, _ = call(main, cases / "butterfly" / "lower_small")
+    assert figures["rnm_mv"] == pytest.approx(450.0, abs=1.0)
+
+
+def test_swapping_the_curves_swaps_the_lobes(cases):
+    folder = cases / "butterfly" / "upper_small"
+    swapped = margins(curve(folder / "read_b.dat"), curve(folder / "read_a.dat"))
+    assert swapped[0] == pytest.approx(0.5, abs=1e-3)
+    assert swapped[1] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_tanh_on_uneven_grids(call, cases):
+    known = 1000 * tanh_margin()
+    assert known == pytest.approx(356.26, abs=0.01)
+    status, figures, _ = call(main, cases / "butterfly" / "tanh")
+    assert status == 0
+    assert figures["rnm_mv"] == pytest.approx(known, abs=0.5)
+    assert figures["hnm_mv"] == pytest.approx(500.0, abs=0.01)
+
+
+def test_monostable_read_is_negative(call, cases):
+    folder = cases / "butterfly" / "monostable"
+    upper, lower = lobes(folder, "read")
+    assert upper < -0.1
+    assert lower > 0.3
+    status, figures, _ = call(main, folder)
+    assert status == 0
+    assert figures["rnm_mv"] < -100
+    assert figures["hnm_mv"] == pytest.approx(1000 * tanh_margin(), abs=0.5)
+
+
+def test_monostable_other_way(cases):
+    folder = cases / "butterfly" / "monostable"
+    upper, lower = margins(curve(folder / "read_b.dat"), curve(folder / "read_a.dat"))
+    assert upper > 0.3
+    assert lower < -0.1
+
+
+def test_curve_folding_back_rejected():
+    sweep = np.array([0.0, 0.5, 0.6, 1.2])
+    folded = (sweep, np.array([1.2, 0.2, 1.0, 0.0]))
+    straight = (sweep, np.array([1.2, 1.2, 0.0, 0.0]))
+    with pytest.raises(DataError, match="not monotonic along the 45 degree axis"):
+        margins(folded, straight)
+
+
+def test_curves_that_miss_each_other_rejected():
+    sweep = np.array([0.0, 0.1])
+    with pytest.raises(DataError, match="do not overlap"):
+        margins((sweep, np.array([1.0, 0.95])), (sweep, np.array([1.0, 0.95])))
+
+
+def test_curves_on_one_side_rejected():
+    sweep = np.array([0.0, 0.6, 1.2])
+    with pytest.raises(DataError, match="both sides of the diagonal"):
+        margins((sweep, np.array([1.2, 1.2, 0.9])), (sweep, np.array([0.0, 0.0, 0.0])))
+
+
+def copy_case(cases, tmp_path, name="steps"):
+    folder = tmp_path / name
+    shutil.copytree(cases / "butterfly" / name, folder)
+    return folder
+
+
+def test_missing_hold_curve(run, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    (folder / "hold_b.dat").unlink()
+    result = run("butterfly", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "hold_b.dat: no such file" in result.stderr
+
+
+def test_missing_folder(call, tmp_path):
+    status, out, err = call(main, tmp_path / "nowhere")
+    assert status != 0 and out == ""
+    assert "no such folder" in err
+
+
+def test_garbled_curve(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    path = folder / "read_a.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(".", ",", 1)
+    path.write_text("\n".join(lines) + "\n")
+    status, out, err = call(main, folder)
+    assert status != 0 and out == ""
+    assert "read_a.dat: line 6" in err and "is not a number" in err
+
+
+def test_truncated_curve(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    path = folder / "read_b.dat"
+    text = path.read_text()
+    path.write_text(text[: len(text) - 5])
+    status, out, err = call(main, folder)
+    assert status != 0 and out == ""
+    assert "read_b.dat" in err and "1 fields, expected 2" in err
+
+
+def test_extra_column_rejected(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    path = folder / "hold_a.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line + " 0" for line in lines) + "\n")
+    status, out, err = call(main, folder)
+    assert status != 0 and out == ""
+    assert "hold_a.dat: 3 columns" in err
+
+
+def test_empty_curve(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    (folder / "hold_a.dat").write_text("")
+    status, out, err = call(main, folder)
+    assert status != 0 and out == ""
+    assert "hold_a.dat: empty file" in err
