@@ -34,8 +34,25 @@ xload13 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
 xload14 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
 xload15 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
 
+* Starting state
+* qstart picks the state of both sweeps. alterparam and reset keep the sample's mismatch draw.
 .nodeset v(xcell.q)={qstart} v(xcell.qb)={vdd-qstart}
-.nodeset v(xload1.q)={vdd-qstart} v(xload1.qb)={qstart} v(xload2.q)={vdd-qstart} v(xload2.qb)={qstart} v(xload3.q)={vdd-qstart} v(xload3.qb)={qstart} v(xload4.q)={vdd-qstart} v(xload4.qb)={qstart} v(xload5.q)={vdd-qstart} v(xload5.qb)={qstart} v(xload6.q)={vdd-qstart} v(xload6.qb)={qstart} v(xload7.q)={vdd-qstart} v(xload7.qb)={qstart} v(xload8.q)={vdd-qstart} v(xload8.qb)={qstart} v(xload9.q)={vdd-qstart} v(xload9.qb)={qstart} v(xload10.q)={vdd-qstart} v(xload10.qb)={qstart} v(xload11.q)={vdd-qstart} v(xload11.qb)={qstart} v(xload12.q)={vdd-qstart} v(xload12.qb)={qstart} v(xload13.q)={vdd-qstart} v(xload13.qb)={qstart} v(xload14.q)={vdd-qstart} v(xload14.qb)={qstart} v(xload15.q)={vdd-qstart} v(xload15.qb)={qstart}
+.nodeset
++ v(xload1.q)={vdd-qstart} v(xload1.qb)={qstart}
++ v(xload2.q)={vdd-qstart} v(xload2.qb)={qstart}
++ v(xload3.q)={vdd-qstart} v(xload3.qb)={qstart}
++ v(xload4.q)={vdd-qstart} v(xload4.qb)={qstart}
++ v(xload5.q)={vdd-qstart} v(xload5.qb)={qstart}
++ v(xload6.q)={vdd-qstart} v(xload6.qb)={qstart}
++ v(xload7.q)={vdd-qstart} v(xload7.qb)={qstart}
++ v(xload8.q)={vdd-qstart} v(xload8.qb)={qstart}
++ v(xload9.q)={vdd-qstart} v(xload9.qb)={qstart}
++ v(xload10.q)={vdd-qstart} v(xload10.qb)={qstart}
++ v(xload11.q)={vdd-qstart} v(xload11.qb)={qstart}
++ v(xload12.q)={vdd-qstart} v(xload12.qb)={qstart}
++ v(xload13.q)={vdd-qstart} v(xload13.qb)={qstart}
++ v(xload14.q)={vdd-qstart} v(xload14.qb)={qstart}
++ v(xload15.q)={vdd-qstart} v(xload15.qb)={qstart}
 
 .control
 set wr_singlescale

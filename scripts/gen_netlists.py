@@ -6,6 +6,7 @@ from pathlib import Path
 
 WORDS = 16
 BITS = 16
+ASSIST_STAGES = 7      # delay cells from CLKW to the end of the assist pulse
 
 # Estimated wire loads until the core is drawn. The cell pitch is taken as 2.6 um
 # (column) by 4.2 um (row) at about 0.2 fF/um of Metal2 or Metal3 with its neighbours.
@@ -55,8 +56,8 @@ def array():
 
 
 def rowdec():
-    ports = ["A0", "A0B", "A1", "A1B", "A2", "A2B", "A3", "A3B", "RDEN", "WREN", "ISO"]
-    ports += bus("RWL") + bus("WWL") + ["VDDP", "VSS"]
+    ports = ["A0", "A0B", "A1", "A1B", "A2", "A2B", "A3", "A3B", "RDEN", "WREN", "WAEN", "ISO"]
+    ports += bus("RWL") + bus("WWL") + bus("WAS") + ["VDDP", "VSS"]
     lines = header("sm_rowdec") + [".subckt sm_rowdec " + " ".join(ports), ""]
 
     lines.append("* 2-to-4 predecoders: P0 from A1 A0, P1 from A3 A2")
@@ -72,16 +73,17 @@ def rowdec():
         p0, p1 = f"P0_{row & 3}", f"P1_{row >> 2}"
         lines.append(f"xrwl{row} {p0} {p1} RDEN RWL{row} VDDP VSS sm_wldec")
         lines.append(f"xwwl{row} {p0} {p1} WREN WWL{row} VDDP VSS sm_wldec")
+        lines.append(f"xwas{row} {p0} {p1} WAEN WAS{row} VDDP VSS sm_wldec")
     lines.append("")
 
-    # The clamps hold every wordline low on VDD's side while VDDP is off or ramping.
+    # The clamps hold every wordline and assist select low on VDD's side while VDDP is off or ramping.
     lines.append("* wordline clamps, gated by ISO")
     for row in range(WORDS):
-        for net in ("RWL", "WWL"):
+        for net in ("RWL", "WWL", "WAS"):
             lines.append(f"xcl_{net.lower()}{row} {net}{row} ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1")
     lines.append("")
 
-    lines.append("* predecode wires, 8 gates and 70 um each")
+    lines.append("* predecode wires, 12 gates and 70 um each")
     for index in range(4):
         lines.append(f"xcw_p0_{index} P0_{index} VSS cparasitic c=14f")
         lines.append(f"xcw_p1_{index} P1_{index} VSS cparasitic c=14f")
@@ -92,27 +94,32 @@ def rowdec():
 def ctrl():
     ports = ["CLK", "EN", "WE", "A0", "A1", "A2", "A3"] + bus("D", BITS) + ["READY", "ISO"]
     ports += ["AL0", "AL0B", "AL1", "AL1B", "AL2", "AL2B", "AL3", "AL3B"] + bus("DL", BITS)
-    ports += ["RDEN", "WREN", "PCREQ", "LEN", "VDDP", "VSS"]
+    ports += ["RDEN", "WREN", "WAEN", "PCREQ", "LEN", "VDDP", "VSS"]
     lines = header("sm_ctrl") + [".subckt sm_ctrl " + " ".join(ports), ""]
 
     lines += [
         "* clock and tie",
         "xclkbuf CLKI CLK VDDP VSS sg13g2_buf_4",
         "xclkdly CLKD CLKI VDDP VSS sg13g2_dlygate4sd3_1",
+        "xclkw CLKW CLKD VDDP VSS sg13g2_dlygate4sd3_1",
         "xtie HI VDDP VSS sg13g2_tiehi",
         "xisoinv ISOB ISO VDDP VSS sg13g2_inv_1",
         "",
         "* a request refused by READY never reaches the latch",
         "xenready ENR EN READY VDDP VSS sg13g2_and2_1",
         "",
+        # The latches reopen only after CLKW falls, once every wordline of the last access is
+        # down, so neither WBL nor the predecoders move under a wordline at the falling edge.
         "* input latches, open while CLK is low",
-        "xlen ENL ENR CLKI HI VDDP VSS sg13g2_dllrq_1",
-        "xlwe WEL WELB WE CLKI HI VDDP VSS sg13g2_dllr_1",
+        "xgate0 GATEN0 CLKI CLKW VDDP VSS sg13g2_or2_1",
+        "xgate GATEN GATEN0 VDDP VSS sg13g2_buf_4",
+        "xlen ENL ENR GATEN HI VDDP VSS sg13g2_dllrq_1",
+        "xlwe WEL WELB WE GATEN HI VDDP VSS sg13g2_dllr_1",
     ]
     for bit in range(4):
-        lines.append(f"xla{bit} AL{bit} AL{bit}B A{bit} CLKI HI VDDP VSS sg13g2_dllr_1")
+        lines.append(f"xla{bit} AL{bit} AL{bit}B A{bit} GATEN HI VDDP VSS sg13g2_dllr_1")
     for bit in range(BITS):
-        lines.append(f"xld{bit} DL{bit} D{bit} CLKI HI VDDP VSS sg13g2_dllrq_1")
+        lines.append(f"xld{bit} DL{bit} D{bit} GATEN HI VDDP VSS sg13g2_dllrq_1")
     lines.append("")
 
     lines += [
@@ -120,10 +127,26 @@ def ctrl():
         "xrd RD ENL WELB ISOB VDDP VSS sg13g2_and3_1",
         "xwr WR ENL WEL ISOB VDDP VSS sg13g2_and3_1",
         "",
-        "* wordline enables for the high phase",
+        "* read wordline enable for the high phase",
         "xrden0 RDEN0 RD CLKI VDDP VSS sg13g2_and2_1",
         "xrden RDEN RDEN0 VDDP VSS sg13g2_buf_4",
-        "xwren0 WREN0 WR CLKI VDDP VSS sg13g2_and2_1",
+        "",
+    ]
+    # A write collapses the row supply from the rising edge, raises WWL about 0.5 ns later and
+    # restores the supply about 2 ns before the falling edge, so the latch settles with WWL high.
+    lines += [
+        "* write timing chain",
+    ]
+    chain = ["CLKW"] + [f"CLKA{stage}" for stage in range(1, ASSIST_STAGES)] + ["CLKA"]
+    for stage, (source, target) in enumerate(zip(chain, chain[1:]), start=1):
+        lines.append(f"xclka{stage} {target} {source} VDDP VSS sg13g2_dlygate4sd3_1")
+    lines += [
+        "xclkab CLKAB CLKA VDDP VSS sg13g2_inv_1",
+        "",
+        "* assist select and write wordline enables",
+        "xwaen0 WAEN0 WR CLKI CLKAB VDDP VSS sg13g2_and3_1",
+        "xwaen WAEN WAEN0 VDDP VSS sg13g2_buf_4",
+        "xwren0 WREN0 WR CLKI CLKW VDDP VSS sg13g2_and3_1",
         "xwren WREN WREN0 VDDP VSS sg13g2_buf_4",
         "",
         # The delayed clock keeps the precharge off until every RWL is low, and holds
@@ -138,7 +161,7 @@ def ctrl():
         "",
         "* control wires",
     ]
-    for net in ("CLKI", "RDEN", "WREN", "PCREQ", "LEN"):
+    for net in ("CLKI", "GATEN", "RDEN", "WREN", "WAEN", "PCREQ", "LEN"):
         lines.append(f"xcw_{net.lower()} {net} VSS cparasitic c={WIRE_FF['GLOBAL']}f")
     lines += [".ends sm_ctrl", ""]
     return lines
@@ -162,16 +185,16 @@ def top():
     ]
     control = ["CLK", "EN", "WE", "A0", "A1", "A2", "A3"] + bus("D", BITS) + ["READY", "ISO"]
     control += ["AL0", "AL0B", "AL1", "AL1B", "AL2", "AL2B", "AL3", "AL3B"] + bus("DL", BITS)
-    control += ["RDEN", "WREN", "PCREQ", "LEN", "VDDP", "VSS"]
+    control += ["RDEN", "WREN", "WAEN", "PCREQ", "LEN", "VDDP", "VSS"]
     lines.append("xctrl " + " ".join(control) + " sm_ctrl")
-    decoder = ["AL0", "AL0B", "AL1", "AL1B", "AL2", "AL2B", "AL3", "AL3B", "RDEN", "WREN", "ISO"]
-    decoder += bus("RWL") + bus("WWL") + ["VDDP", "VSS"]
+    decoder = ["AL0", "AL0B", "AL1", "AL1B", "AL2", "AL2B", "AL3", "AL3B", "RDEN", "WREN", "WAEN", "ISO"]
+    decoder += bus("RWL") + bus("WWL") + bus("WAS") + ["VDDP", "VSS"]
     lines.append("xrowdec " + " ".join(decoder) + " sm_rowdec")
     lines.append("")
 
     lines.append("* row write assists on VDD")
     for row in range(WORDS):
-        lines.append(f"xassist{row} WWL{row} VDDCELL{row} VDD VSS sm_rowassist")
+        lines.append(f"xassist{row} WAS{row} VDDCELL{row} VDD VSS sm_rowassist")
     lines.append("")
 
     lines.append("* array with precharge")

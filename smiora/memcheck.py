@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -12,25 +13,36 @@ WIDTH = 16
 ADDRESS_BITS = 4
 
 
-def _word(values):
-    return sum(1 << bit for bit, value in enumerate(values) if value)
+@dataclass
+class Access:
+    """An access accepted at a rising clk edge."""
+    index: int
+    edge: float
+    write: bool
+    address: int
+    word: int | None    # the data written, or the reference word of a read (None if never written)
 
 
-def check(path, vdd):
-    """Figures of the replay and one line for every wrong read."""
-    waves = load(path, transient=True)
+def pins(waves):
+    """CLK, EN, WE and READY, and the A, D and Q buses bit 0 first."""
+    controls = {name: waves[name] for name in ("clk", "en", "we", "ready")}
+    buses = {stem: waves.bits(stem, width) for stem, width in (("a", ADDRESS_BITS), ("d", WIDTH), ("q", WIDTH))}
+    return controls, buses
+
+
+def level(time, signal, when, middle):
+    return bool(np.interp(when, time, signal) > middle)
+
+
+def word(time, signals, when, middle):
+    return sum(1 << bit for bit, signal in enumerate(signals) if level(time, signal, when, middle))
+
+
+def replay(waves, controls, buses, vdd):
+    """Rising clk edges and the accesses accepted at them, in order."""
+    path = waves.path
     time = waves.scale
     middle = vdd / 2
-
-    # Vectors
-    controls = {name: waves[name] for name in ("clk", "en", "we", "ready")}
-    buses = {}
-    for stem, width in (("a", ADDRESS_BITS), ("d", WIDTH), ("q", WIDTH)):
-        columns = waves.bus(stem)
-        missing = [f"{stem}{bit}" for bit in range(width) if bit not in columns]
-        if missing:
-            raise DataError(f"{path}: no vector {', '.join(missing)}")
-        buses[stem] = [columns[bit] for bit in range(width)]
 
     edges = crossings(time, controls["clk"], middle, "rise")
     if not edges.size:
@@ -38,30 +50,38 @@ def check(path, vdd):
     if edges[0] - SETUP < time[0]:
         raise DataError(f"{path}: first clk edge at {edges[0] * 1e9:.3f} ns leaves no sample before it")
 
-    def level(signal, when):
-        return bool(np.interp(when, time, signal) > middle)
-
-    def word(stem, when):
-        return _word(level(signal, when) for signal in buses[stem])
-
-    # Replay
     memory = {}
-    wrong = []
-    reads = writes = correct = 0
+    accesses = []
     for index, edge in enumerate(edges):
         sample = edge - SETUP
-        if not (level(controls["en"], sample) and level(controls["ready"], sample)):
+        if not (level(time, controls["en"], sample, middle) and level(time, controls["ready"], sample, middle)):
             continue
-        address = word("a", sample)
-        if level(controls["we"], sample):
-            memory[address] = word("d", sample)
+        address = word(time, buses["a"], sample, middle)
+        if level(time, controls["we"], sample, middle):
+            memory[address] = word(time, buses["d"], sample, middle)
+            accesses.append(Access(index, edge, True, address, memory[address]))
+        else:
+            accesses.append(Access(index, edge, False, address, memory.get(address)))
+    return edges, accesses
+
+
+def check(path, vdd):
+    """Figures of the replay and one line for every wrong read."""
+    waves = load(path, transient=True)
+    controls, buses = pins(waves)
+    edges, accesses = replay(waves, controls, buses, vdd)
+
+    wrong = []
+    reads = writes = correct = 0
+    for access in accesses:
+        if access.write:
             writes += 1
             continue
 
-        if index + 1 == len(edges):
+        edge, address, expected = access.edge, access.address, access.word
+        if access.index + 1 == len(edges):
             raise DataError(f"{path}: read at {edge * 1e9:.3f} ns is at the last clk edge, so Q is never sampled")
-        got = word("q", edges[index + 1] - SETUP)
-        expected = memory.get(address)
+        got = word(waves.scale, buses["q"], edges[access.index + 1] - SETUP, vdd / 2)
         reads += 1
         if expected is None:
             right = 0

@@ -63,6 +63,14 @@ class Waves:
             bits[bit] = self.table[:, index]
         return dict(sorted(bits.items()))
 
+    def bits(self, stem, width):
+        """Columns stem0 up to the given width, bit 0 first, every one of them required."""
+        columns = self.bus(stem)
+        missing = [f"{stem}{bit}" for bit in range(width) if bit not in columns]
+        if missing:
+            raise DataError(f"{self.path}: no vector {', '.join(missing)}")
+        return [columns[bit] for bit in range(width)]
+
 
 def load(path, transient):
     """Read one wrdata file written with wr_singlescale and wr_vecnames."""

@@ -17,12 +17,12 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {long channel cuts the off current and weakens the pull-up that A2 fights when writing 0} 60 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=D1 w=0.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=D1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l5 sig_type=std_logic lab=Q}
 C {lab_pin.sym} -20 -50 0 0 {name=l6 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 20 -20 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -50 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {0.2 um has the lowest NMOS off current, longer L leaks more in this kit} 60 -70 0 0 0.2 0.2 {}
+T {narrow so that A2 lifts Q well above the D2 threshold while VDDCELL is collapsed} 60 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=L2 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 sig_type=std_logic lab=VDDCELL}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=Q}
@@ -35,12 +35,12 @@ C {lab_pin.sym} 380 -50 0 0 {name=l14 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 420 -20 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -50 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {0.2 um has the lowest NMOS off current} 460 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=A2 w=0.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=A2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l17 sig_type=std_logic lab=WBL}
 C {lab_pin.sym} -20 150 0 0 {name=l18 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 20 180 0 0 {name=l19 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 150 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {same as D1, the row assist weakens D1 enough, and a wider A2 leaks into WBL} 60 130 0 0 0.2 0.2 {}
+T {twice D1: Q must reach about 0.5 V through A2 before the row supply returns} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=E1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l22 sig_type=std_logic lab=RWL}

@@ -248,6 +248,136 @@ def wake_cases(root):
     wake_trace(root / "wake" / "late_bit15.dat", {**common, **bounce})
 
 
+# Hazards
+
+HAZARD_SUPPLY = 1.1     # the macro's own supply node, below nominal so that the ratios must use it
+HAZARD_PERIOD = 10 * NS
+HAZARD_SEQUENCE = [
+    # en, we, ready, address, data
+    (1, 1, 1, 3, 0xA5A5),
+    (1, 1, 1, 6, 0x0FF0),
+    (1, 0, 1, 3, 0x0000),
+    (1, 0, 1, 6, 0x0000),
+    (1, 0, 0, 3, 0x0000),
+    (0, 0, 0, 0, 0x0000),
+    (0, 0, 0, 0, 0x0000),
+]
+ISO_RISE = 50 * NS
+
+
+def hazard_edge(index):
+    return 5 * NS + index * HAZARD_PERIOD
+
+
+def pulse(start, stop, level, rest=0):
+    return [(start, level), (stop, rest)]
+
+
+def hazard_run(folder, glitches=(), selected=None, droops=None, q_moves=None):
+    """Run folder of the hazards bench. Arguments name lines and bits as in the two files.
+
+    glitches: (line, start, stop, fraction of the supply) on wordlines, beside a small one on WWL3.
+    selected: edge index to the level of its selected wordline, as a fraction of the supply.
+    droops: bitline events of the precharged columns, replacing the default ones.
+    q_moves: Q bit to its own list of (time, level), replacing the one from the reads.
+    """
+    stop = hazard_edge(len(HAZARD_SEQUENCE) - 1) + 2 * NS
+    clk = clock(5 * NS, HAZARD_PERIOD, stop)
+
+    # Pins
+    pins = {"clk": clk}
+
+    def field(values):
+        changes = [(hazard_edge(k - 1) + NS, values[k]) for k in range(1, len(values)) if values[k] != values[k - 1]]
+        return signal(values[0], changes)
+
+    for index, name in enumerate(("en", "we", "ready")):
+        pins[name] = field([step[index] for step in HAZARD_SEQUENCE])
+    for bit in range(4):
+        pins[f"a{bit}"] = field([step[3] >> bit & 1 for step in HAZARD_SEQUENCE])
+    for bit in range(16):
+        pins[f"d{bit}"] = field([step[4] >> bit & 1 for step in HAZARD_SEQUENCE])
+
+    # Reference replay
+    memory, reads = {}, []
+    for index, (en, we, ready, address, data) in enumerate(HAZARD_SEQUENCE):
+        if en and ready and we:
+            memory[address] = data
+        elif en and ready:
+            reads.append((index, memory[address]))
+
+    # Wordlines, RWL6 of the second read reaching only 0.93 VDD unless given
+    if selected is None:
+        selected = {3: 0.93}
+    events = {f"{net}{row}": [] for net in ("rwl", "wwl") for row in range(16)}
+    for index, (en, we, ready, address, _) in enumerate(HAZARD_SEQUENCE):
+        level = selected.get(index, 1)
+        if en and ready and level:
+            edge = hazard_edge(index)
+            events[f"{'wwl' if we else 'rwl'}{address}"] += pulse(edge + 0.3 * NS, edge + 5.3 * NS, level)
+    # WWL3 couples up to 0.04 VDD while its own row is read
+    for line, start, end, level in [("wwl3", 26 * NS, 26.4 * NS, 0.04), *glitches]:
+        events[line] += pulse(start, end, level)
+
+    # Read bitlines
+    bitlines = {f"rbl{bit}": [] for bit in range(16)}
+    for index, word in reads:
+        edge = hazard_edge(index)
+        for bit in range(16):
+            if not word >> bit & 1:
+                bitlines[f"rbl{bit}"] += pulse(edge + 0.8 * NS, edge + 5.8 * NS, 0, rest=1)
+    if droops is None:
+        droops = [("rbl5", 27 * NS, 29 * NS, 0.95), ("rbl8", 36 * NS, 38 * NS, 0.97),
+                  ("rbl10", 32 * NS, 33 * NS, 0.6), ("rbl13", 24 * NS, 24.6 * NS, 0.6)]
+    for line, start, end, level in droops:
+        bitlines[line] += pulse(start, end, level, rest=1)
+
+    # Q from the reads, then the clamp
+    outputs = {}
+    for bit in range(16):
+        changes, level = [], 0
+        for index, word in reads:
+            if word >> bit & 1 != level:
+                level = word >> bit & 1
+                changes.append((hazard_edge(index) + 2 * NS, level))
+        if level:
+            changes.append((ISO_RISE + 0.5 * NS, 0))
+        outputs[f"q{bit}"] = changes
+    outputs.update(q_moves or {})
+
+    # Both files on one time grid, as ngspice writes them
+    lines = {"clk": clk, "vdd": [(0.0, HAZARD_SUPPLY)], "iso": signal(0, [(ISO_RISE, 1)])}
+    lines |= {name: signal(0, sorted(changes), HAZARD_SUPPLY) for name, changes in events.items()}
+    lines |= {name: signal(1, sorted(changes), HAZARD_SUPPLY) for name, changes in bitlines.items()}
+    for name, changes in outputs.items():
+        pins[name] = lines[name] = signal(0, sorted(changes))
+    knots = [time for signals in (pins, lines) for knots in signals.values() for time, _ in knots]
+    grid = np.unique(np.round(np.array([0.0, stop] + knots) / FEMTO) * FEMTO)
+    grid = grid[grid <= stop]
+    for name, signals in (("hazards.dat", pins), ("hazards_lines.dat", lines)):
+        write(folder / name, ["time"] + list(signals), [grid] + [sample(knots, grid) for knots in signals.values()])
+
+
+def hazard_cases(root):
+    hazard_run(root / "hazards_clean")
+
+    # The old row's WWL just after the next edge, and RWL3 in the cycle whose read READY refused
+    hazard_run(root / "hazards_glitch_first", glitches=[
+        ("wwl3", 15.1 * NS, 15.4 * NS, 0.15), ("rwl3", 46 * NS, 46.3 * NS, 0.12)])
+    hazard_run(root / "hazards_glitch_last", glitches=[
+        ("rwl9", 16 * NS, 16.3 * NS, 0.12), ("rwl3", 46 * NS, 46.3 * NS, 0.15)])
+
+    # WWL6 never rises for its write, RWL6 stops at 0.8 VDD and a precharged column droops to 0.8 VDD
+    hazard_run(root / "hazards_weak", selected={1: 0, 3: 0.8}, droops=[("rbl5", 27 * NS, 29 * NS, 0.8)])
+
+    # q4 rises in the low phase after its read, q0 in a write, q1 in the refused read, and q9 is clamped
+    # 2.5 ns after ISO
+    hazard_run(root / "hazards_low_phase", q_moves={"q4": [(41 * NS, 1), (ISO_RISE + 0.5 * NS, 0)]})
+    hazard_run(root / "hazards_write_phase", q_moves={"q0": [(17 * NS, 1), (ISO_RISE + 0.5 * NS, 0)]})
+    hazard_run(root / "hazards_refused", q_moves={"q1": [(47 * NS, 1), (ISO_RISE + 0.5 * NS, 0)]})
+    hazard_run(root / "hazards_late_clamp", q_moves={"q9": [(37 * NS, 1), (ISO_RISE + 2.5 * NS, 0)]})
+
+
 def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent
     butterflies(root)
@@ -255,6 +385,7 @@ def main(argv):
     access_cases(root)
     memory_cases(root)
     wake_cases(root)
+    hazard_cases(root)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,22 @@
+# Writing 1 is too slow at SS and SF -20 C
+
+This failure is open.
+
+## What failed
+
+The static write margin at SF 1.08 V -20 C is 272 mV mean, but a transient write of 1 does not finish inside the 5 ns write phase. The run was a transient in plain ngspice without mismatch of the cell under test (Q low), its row assist and 15 more cells of the row holding 1, with WBL at 0.95 VDD and WWL driven to 0.95 VDD through 300 ohm with 50 ps edges. The cell flipped 5.7 ns after WWL rose at TT 1.2 V 25 C, 20.7 ns at FS 1.08 V -20 C and 16.9 ns at SS 1.08 V 100 C. At SF 1.08 V -20 C it had not flipped 59 ns after WWL rose. At SF and SS 1.08 V -20 C with a 5 ns write phase, the cell fell back to Q low when WWL fell.
+
+## Cause
+
+QB can only fall through L2 while QB is more than one PMOS threshold above Q. L2's n-well sits at VDD, so its threshold rises with the reverse body bias, and QB stays near 0.7 V however far VDDCELL is lowered. D1 then keeps a strong gate, and A2 lifts Q to about 0.3 V, where D2 is in subthreshold. Q cannot exceed WWL minus A2's body-biased threshold, and in these runs it stayed between 0.31 and 0.37 V, so D2 stays weak whatever A2's width. The static margin hides this because the DC sweep lowers VDDCELL before Q rises and allows unlimited time.
+
+## What was tried
+
+| Change (final sizes otherwise) | Flip after WWL rose |
+|---|---|
+| A2 0.4 um | 3.8 ns (TT) |
+| A2 0.6 um, D2 0.4 um | 2.3 ns (TT), none within 59 ns (SS -20 C) |
+| A2 0.6 um, D2 0.4 um, L2 0.3/0.13 um, ratioed assist (3 um follower against two 0.5 um NMOS in series) | 1.4 ns (TT), 15.4 ns (SF -20 C), none within 59 ns (SS -20 C) |
+| Ratioed assist enabled 0.8 ns before WWL | Q back low after a 5 ns write (SS and SF -20 C) |
+
+None of them wrote a 1 at SS or SF -20 C inside the write phase. A fix needs a change above the cell, for example a boosted WWL or a write assist that acts on the latch's ground.
