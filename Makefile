@@ -9,7 +9,7 @@ BUILD := build
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test function signoff clean deps spice benches
 
 all: netlists
 
@@ -25,10 +25,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $(notdir $<)
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-test:
+# Python packages that the measurement scripts import
+deps: $(BUILD)/deps.stamp
+$(BUILD)/deps.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+# The main job: the whole macro writes, reads, sleeps and wakes at the typical corner
+function: all deps
+	signoff sim signoff/smiora.toml function --corner tt
+
+signoff: all deps
 	signoff run signoff/smiora.toml
 
 clean:
@@ -43,3 +54,13 @@ $(GENERATED) &: scripts/gen_netlists.py
 # Refresh the committed copies after changing the script
 spice: $(GENERATED)
 	cp $(GENERATED) spice/
+
+# Whole-macro benches, typed out by a script; signoff compares them with the committed copies
+GENERATED_BENCHES := function hazards access wake wakewrite power pdcur ratio
+BENCH_DECKS := $(GENERATED_BENCHES:%=$(BUILD)/benches/%.sp)
+all: $(BENCH_DECKS)
+$(BENCH_DECKS) &: scripts/gen_benches.py
+	$(PYTHON) scripts/gen_benches.py $(BUILD)/benches $(GENERATED_BENCHES)
+
+benches: $(BENCH_DECKS)
+	cp $(BENCH_DECKS) benches/

@@ -11,3 +11,5 @@ The diode sinks current only above its threshold and nothing sources current int
 ## Fix
 
 An NMOS follower (MFOLLOW, drain VDD, gate WWL) now holds VDDCELL near WWL minus an NMOS threshold. With it, the same run gave 249 mV, and the level moved by 20 mV between a row of 0s and a row of 1s. Widening the follower to 2 um raised the write-0 margin to 273 mV (write 1: 305 mV) at a write current of 2.7 uA (TT 1.2 V 25 C).
+
+The follower assist was later replaced by the collapse-and-restore assist described in the note on slow writes of 1.

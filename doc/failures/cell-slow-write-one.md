@@ -20,3 +20,13 @@ QB can only fall through L2 while QB is more than one PMOS threshold above Q. L2
 | Ratioed assist enabled 0.8 ns before WWL | Q back low after a 5 ns write (SS and SF -20 C) |
 
 None of them wrote a 1 at SS or SF -20 C inside the write phase. A fix needs a change above the cell, for example a boosted WWL or a write assist that acts on the latch's ground.
+
+## Second design: collapse and restore
+
+The row assist was redesigned as a timed collapse of the row supply. WAS, a row select of its own, drives an inverter from VDD onto VDDCELL (sm_rowassist), so VDDCELL falls to 0 V at the rising edge, about 0.5 ns before WWL rises, and returns about 2 ns before the falling edge while WWL is still high. With the supply down before A2 starts, QB drains through L2 while Q is still low, and the latch regenerates from the value that A2 forced when VDDCELL returns. A2 was widened to 0.3 um and D1 narrowed to 0.15 um so that Q gets as high as A2 allows.
+
+Scratch transients of one cell with the supply and WWL from ideal sources (collapse 0.5 ns before WWL, restore 2.5 ns after it) wrote a 1 at TT 1.2 V 25 C (3.2 ns), FF 1.32 V 100 C and -20 C (2.1 ns) and FS 1.08 V 100 C (3.0 ns), and wrote a 0 everywhere. They still failed to write a 1 at SS 1.08 V -20 C and 100 C and at SF 1.08 V -20 C. In the whole macro the same assist writes and reads back every pattern at TT (function and hazards benches).
+
+## Why the slow NMOS corners still fail
+
+Q can rise no further than WWL minus A2's threshold with its source at Q. With WWL at 1.03 V and a slow NMOS that ceiling is 0.33 to 0.42 V in the runs above, while QB can drain through L2 only to about 0.53 to 0.66 V, one body-biased PMOS threshold above Q. When the supply returns, L2 sees the lower gate voltage and pulls QB back up. Neither the ratio of A2 to D1 nor a stronger L1 changed this (a 1 um L1 broke the write of 0 at SF). The ceiling is set by WWL, so the remaining fix is a write wordline boosted above VDDP during the write, which the thesis also names as a write assist (section 4.3.2). The function row at SS and SF stays on the list of open items until then.
