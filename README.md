@@ -89,7 +89,7 @@ CPU_TIME_LINE
 | xschem/ | Leaf cells: sm_bitcell, sm_rowassist, sm_precharge, sm_sense, sm_wdrv, sm_wldec, sm_header |
 | spice/ | sm_array, sm_rowdec, sm_ctrl and the top level smiora, typed out by scripts/gen_netlists.py |
 | rtl/ | The sequencer sm_seq, synthesised by scripts/synth_seq.tcl and converted to SPICE by scripts/verilog_to_spice.py |
-| benches/ | ngspice decks. The whole-macro decks are typed out by scripts/gen_benches.py; rnm.sp and wm.sp are hand-written |
+| benches/ | ngspice decks. The whole-macro decks are typed out by scripts/gen_benches.py |
 | smiora/ | Measurement scripts that the benches call: butterfly, write trip, access time, the reference memory check, wake-up and hazards |
 | signoff/ | The sign-off configuration, the locked limits and the list of open items |
 | doc/ | The design review table, the failure notes and the records of attempts |
