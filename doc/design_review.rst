@@ -19,67 +19,67 @@ First review
      - The old row's wordline pulses at a rising edge while the address flip-flops change, and a complementary write to the next row flips its bits.
      - high
      - EN, WE, A and D pass through latches that are open while CLK is low. The latches also reopen only after CLKW falls, once every wordline is down (see the falling-edge note in doc/failures).
-     - hazards bench at tt: rows of a walking one inverted on odd rows, so consecutive rows differ in 14 bits, and the peak of every unselected wordline. HAZARDS_RESULT
+     - hazards bench at tt: rows of a walking one inverted on odd rows, so consecutive rows differ in 14 bits, and the peak of every unselected wordline. signoff run: unselected wordlines peaked at 0.014 VDD (limit 0.1) and every accepted access raised its wordline.
    * - O2
      - Q came back inverted.
      - high
      - The cell stores D at Q, the keeper's gate is SO and Q is the inverse of SO.
-     - hazards bench: a pattern unique to each row read back exactly. HAZARDS_BITS
+     - hazards bench: a pattern unique to each row read back exactly. signoff run: 304 of 304 bits at tt.
    * - O3
      - Q glitches at the start of a read, and a first-crossing access time passes a slow macro.
      - medium
      - The Q latch opens on the delayed clock, after RWL is up. The access time is taken at Q's last crossing before CLK falls and is void on a second crossing.
-     - tests/test_access.py (a glitching Q must fail, passes); access bench at ss, -20 C and 100 C. ACCESS_RESULT
+     - tests/test_access.py (a glitching Q must fail, passes); access bench at ss, -20 C and 100 C. signoff run: 2.083 ns at -20 C and 2.000 ns at 100 C, each a single crossing.
    * - O4
      - The precharge restart races the Q latch at the falling edge.
      - medium
      - The Q latch closes at the falling edge, and the precharge returns on the delayed clock CLKD, after every RWL is low.
-     - hazards bench: Q crossings outside a read's high phase and the power-down clamp. QSTRAY_RESULT
+     - hazards bench: Q crossings outside a read's high phase and the power-down clamp. signoff run: no stray crossing at tt, and the lowest precharged RBL during reads that follow reads was 0.999 VDD.
    * - O5
      - The RBL stage of the access budget was short.
      - low
      - Budgeted at 0.8 ns with a cell current of at least 19 uA.
-     - access bench prints RWL to SO. RWLSO_RESULT
+     - access bench prints RWL to SO. signoff run: 0.977 ns at ss -20 C and 0.913 ns at ss 100 C, above the 0.8 ns budget while the whole read stays at 2.08 ns.
    * - L1
      - A user that stopped CLK on READY low left VDDP powered.
      - high
      - ASLEEP rises with HDR_OFF, and CLK may stop only while READY or ASLEEP is high.
-     - sm_seq has ASLEEP. The function bench checks ASLEEP in its power-down, with CLK stopped for three cycles. ASLEEP_RESULT The sequencer's own bench that stops CLK after each entry edge is not built yet (listed).
+     - sm_seq has ASLEEP. The function bench checks ASLEEP in its power-down, with CLK stopped for three cycles. signoff run: ASLEEP at 1.00 VDD at every corner. The sequencer's own bench that stops CLK after each entry edge is not built yet (listed).
    * - L2
      - Wake-up counted from SLEEP falling took 2 cycles plus the access time.
      - high
      - Wake-up is sampled on the falling edge, and ISO falls at the next rising edge, which accepts the first access.
-     - wake bench at ss, VDDP from 0 V, SLEEP from a kit flip-flop. WAKE_RESULT The run with SLEEP falling just after a falling edge is not run yet (listed).
+     - wake bench at ss, VDDP from 0 V, SLEEP from a kit flip-flop. signoff run: 1.27 cycles. The run with SLEEP falling just after a falling edge is not run yet (listed).
    * - L3
      - The Q stage and the precharge driver fought their clamps, and VDDP stalled at 83 to 89 % of VDD.
      - medium
      - The Q stage is a NOR with ISO, the precharge gate is a NOR of the request and ISO on VDD, and the wordline enables are gated by ISO inside VDDP. The sense latch is also reset while ISO is high, so Q stays low after wake-up until the first read.
-     - wake bench prints VDDP over VDD when ISO falls. WAKEISO_RESULT The latches cannot be preset to 1 in that bench because VDDP starts at 0 V, so they come up in the reset state that ISO forces. The entry current at ff is not recorded yet (listed).
+     - wake bench prints VDDP over VDD when ISO falls. signoff run: 0.961 at ss. The latches cannot be preset to 1 in that bench because VDDP starts at 0 V, so they come up in the reset state that ISO forces. The entry current at ff is not recorded yet (listed).
    * - L4
      - The last read before power-down lost its data 0.2 ns after the next edge.
      - medium
      - ISO rises at the falling edge after E1.
-     - function bench: the last read is taken at the edge that samples SLEEP and checked at the next edge, with a kit flip-flop on each Q. FUNCTION_TT_RESULT
+     - function bench: the last read is taken at the edge that samples SLEEP and checked at the next edge, with a kit flip-flop on each Q. signoff run: 768 of 768 bits at tt, ff and fs; 439 at ss and sf, where writes of 1 fail (B1).
    * - L5
      - A transient after entry reads the power-down current low.
      - medium
      - pdcur starts asleep from reset with CLK held and VDDP at 0 V, both stored patterns, the mean of the last 200 ns of 1 us.
-     - pdcur at ff. PDCUR_RESULT The settled run outside CI is not run yet (listed).
+     - pdcur at ff. signoff run: 784 nA, the all-0 pattern being the larger. The settled run outside CI is not run yet (listed).
    * - B1
      - A 0.6 VDD cell-supply droop cannot give 50 mV of write margin at mean minus 6 sigma.
      - high
      - The assist collapses the written row's supply and restores it with WWL still high (doc/attempts/write_margin.md).
-     - wm at sf. WM_RESULT The write of 1 fails at SS and SF -20 C in transient runs (doc/failures/cell-slow-write-one.md), so the function row stays open at those corners.
+     - wm at sf. signoff run: mean 0.10 mV, sigma 0.08 mV, not met. With the collapse assist the static sweep has no trip point (doc/attempts/write_margin.md). The write of 1 fails at SS and SF -20 C in transient runs (doc/failures/cell-slow-write-one.md), so the function row stays open at those corners.
    * - B2
      - The write margin bench drove WWL from VDD while the macro drives it from VDDP.
      - medium
      - wm drives WWL at 0.95 VDD, and the function bench prints the lowest VDDP while any WWL is high.
-     - vddp_active row at every corner. VDDP_RESULT
+     - vddp_active row at every corner. signoff run: at least 0.972 VDD at every corner.
    * - B3
      - CI closes only if a function run takes 10 minutes or less.
      - medium
      - Planted faults aim at short benches, every whole-macro bench sets minutes, and the function run's time is measured. The function bench stops CLK during its power-down.
-     - CPU_RESULT
+     - signoff run: one function run at tt took 2823 s elapsed (47 minutes) with up to eight runs sharing eight cores, and the whole CI run 48 minutes, over both the 10 minutes and the 30-minute aim. Not fixed yet.
 
 Second review
 -------------
@@ -97,14 +97,14 @@ Second review
      - Sweeping WBL for a write of 1 counts A2's threshold as margin, so cells that cannot be written pass the row.
      - high
      - The wm bench writes a 1 by sweeping WWL with WBL held at 0.95 VDD, and the margin is 0.95 VDD minus WWL at the flip. The case held further than stated: no static sweep sees the dynamic write of 1 at the slow NMOS corners, so the function bench at every corner is the real check.
-     - wm at sf, and function at ss and sf. S1_RESULT
+     - wm at sf, and function at ss and sf. signoff run: wm mean 0.10 mV at sf (not met), function 439 bits at ss and sf (not met). Still open and listed.
    * - S2
      - An access refused by READY during power-down entry is still carried out.
      - high
      - EN is ANDed with READY ahead of its latch, so an access accepted at E0 completes and one presented at E1 never reaches a wordline.
-     - hazards bench: a write and a read presented at E1, then both words read after wake-up, and no Q crossing outside an accepted read. HAZARDS_BITS
+     - hazards bench: a write and a read presented at E1, then both words read after wake-up, and no Q crossing outside an accepted read. signoff run: 304 of 304 bits at tt.
    * - S3
      - The first write after wake-up can pull VDDP below the 0.95 VDD that the write margin assumes.
      - medium
      - Before the fix, the lowest VDDP under a write wordline was 0.945 VDD at tt, where the input latches reopened under the wordline. They now reopen after CLKW falls (doc/failures/macro-falling-edge-race.md).
-     - wakewrite bench at every corner: an all-ones write at the first edge after release from a discharged VDDP, with rows for the lowest VDDP over VDD and the bits read back. S3_RESULT
+     - wakewrite bench at every corner: an all-ones write at the first edge after release from a discharged VDDP, with rows for the lowest VDDP over VDD and the bits read back. signoff run: at least 0.966 VDD at every corner; the word read back at tt, ff and fs, not at ss and sf (B1).

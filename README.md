@@ -1,6 +1,6 @@
 # Smiora
 
-Smiora is a 256-bit SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits. It is a scratchpad for an accelerator core that sleeps most of the time, so it reads in about a nanosecond at 100 MHz, keeps its data in a power-down that switches its periphery off, and wakes within two clock cycles.
+Smiora is a 256-bit SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits. It is a scratchpad for an accelerator core that sleeps most of the time, so it reads in about 1.3 ns at the typical corner with a 100 MHz clock, keeps its data in a power-down that switches its periphery off, and wakes within two clock cycles.
 
 The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRAM Design for Nanoscale CMOS" (S. Tavva, section 3.1). A cross-coupled pair stores the bit, a single NMOS (A2) writes it from WBL, and a separate three-transistor stack reads it onto RBL. The extra PMOS E1 holds the stack's middle node at VDD whenever the row is idle, so idle cells put almost no leakage on the read bitline. Around the array the periphery is plain static CMOS on a gated rail VDDP, which a PMOS header switches off in power-down while the array keeps VDD.
 
@@ -34,9 +34,24 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
 
 ## Results
 
-Every figure below is from the schematic (the array is not drawn yet) and comes from the sign-off run named in its row.
+The figures are from one run of `.ci/run` on a clean clone of commit 4b572c6 (2026-12-24), that is `signoff run signoff/smiora.toml`, whose verdict was SIGNOFF OPEN. The corner of each figure is the one the specification names.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Function: checkerboard, inverse, power-down, wake-up | at least 768 bits | 768 at tt, ff and fs; 439 at ss and sf (not met) | every corner | schematic |
+| Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | 2.083 ns at -20 C, 2.000 ns at 100 C | ss | schematic (array not drawn) |
+| Read noise margin, mean minus 6 sigma | at least 80 mV | 279.2 mV (mean 371.0, sigma 15.3, 100 samples) | fs | schematic |
+| Write margin, mean minus 6 sigma | at least 50 mV | -0.4 mV (mean 0.10, sigma 0.08, 100 samples), not met | sf | schematic |
+| Read current over 15 idle cells' leakage | at least 100 | 18460 | ff | schematic (array not drawn) |
+| Power-down current | at most 1000 nA (stretch 400 nA) | 784 nA | ff | schematic |
+| Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.27 cycles | ss | schematic |
+| Active power, alternating reads and writes | at most 500 uW | 248.5 uW | tt | schematic |
+| Model read access against the transistors | at most 10 % | not built yet | | |
+| Sequencer bench, slack and routing | 0 failures, slack at least 0, no violation | not built yet | | |
+
+The project's own rows in the same run: the hazards bench read back all 304 bits at tt, with unselected wordlines peaking at 0.014 VDD, a precharged RBL no lower than 0.999 VDD and no stray Q crossing. VDDP stayed at or above 0.972 VDD under every write wordline of the function bench, and at or above 0.966 VDD for an all-ones write at the first edge after a full discharge, at every corner. That write read back at tt, ff and fs, and not at ss and sf.
+
+The write of 1 fails at SS and SF 1.08 V -20 C: A2 cannot lift Q above the D2 threshold with WWL at VDDP. doc/attempts/write_margin.md has the analysis and the next attempt, a boosted write wordline.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -80,7 +95,7 @@ make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`.
 
-CPU_TIME_LINE
+In the same CI run, one function run at tt took 2823 s of elapsed time in ngspice (47 minutes, with up to eight runs sharing the eight cores), and the whole of `.ci/run` took 48 minutes on 8 cores, over the 30 minutes aimed at.
 
 ## Files
 

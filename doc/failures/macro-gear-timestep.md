@@ -10,4 +10,4 @@ There were two causes. The stop before the first edge came from the array: with 
 
 ## Fix
 
-Every whole-macro bench now starts with each cell in a fixed state and VDDP at 0 V (`.ic`), as after power-up and reset. The decks use trapezoidal integration with reltol 1e-3 and tighter absolute tolerances (abstol 1e-10, vntol 1e-5, chgtol 1e-15). In scratch runs of wakewrite to 48 ns at FF and 50 ns at SS, these options ran through with the fewest points of the variants that converged (573 and 537 points). A maximum step of 0.1 ns also converged, with more points. The cell benches keep the configuration's Gear integration.
+Every whole-macro bench now starts with each cell in a fixed state and VDDP at 0 V (`.ic`), as after power-up and reset. The decks use trapezoidal integration with reltol 1e-3 and a largest step of 0.1 ns. In scratch runs of the wakewrite deck this ran through the header turn-on at FF (48 ns in 142 s) and SS (50 ns in 127 s). Tighter absolute tolerances (abstol 1e-10, vntol 1e-5, chgtol 1e-15) with 0.5 ns steps also converged, but the first 60 ns of the function bench at TT took 309 s with them against 230 s with 0.1 ns steps, and steps up to 0.2 ns at the default tolerances took 349 s for the first 50 ns of wakewrite at FF. The cell benches keep the configuration's Gear integration.
