@@ -9,7 +9,7 @@ BUILD := build
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test function signoff clean deps spice benches
+.PHONY: all netlists test function signoff clean deps spice benches pdcur-settled wake-late
 
 all: netlists
 
@@ -42,6 +42,10 @@ function: all deps
 signoff: all deps
 	signoff run signoff/smiora.toml
 
+# Settled power-down current at ff, recorded outside CI (doc/records.md)
+pdcur-settled: all deps
+	signoff sim signoff/records/outside_ci.toml pdcur_settled --corner ff
+
 clean:
 	rm -rf $(BUILD)
 
@@ -56,11 +60,21 @@ spice: $(GENERATED)
 	cp $(GENERATED) spice/
 
 # Whole-macro benches, typed out by a script; signoff compares them with the committed copies
-GENERATED_BENCHES := function hazards access wake wakewrite power pdcur ratio
+GENERATED_BENCHES := function hazards access wake power pdcur ratio pdcur_settled wake_late
 BENCH_DECKS := $(GENERATED_BENCHES:%=$(BUILD)/benches/%.sp)
 all: $(BENCH_DECKS)
 $(BENCH_DECKS) &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py $(BUILD)/benches $(GENERATED_BENCHES)
 
-benches: $(BENCH_DECKS)
-	cp $(BENCH_DECKS) benches/
+benches: $(BENCH_DECKS) $(SLICE_DECK)
+	cp $(BENCH_DECKS) $(SLICE_DECK) benches/
+
+# Row-slice write deck, typed out by its own script; signoff compares it with the committed copy
+SLICE_DECK := $(BUILD)/benches/wslice.sp
+all: $(SLICE_DECK)
+$(SLICE_DECK): scripts/gen_slice.py
+	$(PYTHON) scripts/gen_slice.py $@
+
+# Wake-up with SLEEP falling just after a falling edge, recorded outside CI
+wake-late: all deps
+	signoff sim signoff/records/outside_ci.toml wake_late --corner ss

@@ -11,3 +11,4 @@
 .include ../build/xschem/sm_wdrv.spice
 .include ../build/xschem/sm_sense.spice
 .include ../build/xschem/sm_header.spice
+.include ../build/xschem/sm_wwlboost.spice

@@ -1,76 +1,119 @@
-* Smiora wm: static write trip of one 9T cell through the row assist
+* Smiora wm: wordline write margin of one 9T cell in its drooped row
 
-.include ../build/xschem/sm_bitcell.spice
-.include ../build/xschem/sm_rowassist.spice
+.include smiora_cells.inc
 
 .csparam vsupply = {vdd}
-.param qstart = {vdd}
 
-vdd vdd 0 {vdd}
-vwwl wwl 0 {0.95*vdd}
-vwbl wbl 0 {0.95*vdd}
-vwblload wblload 0 {0.95*(vdd-qstart)}
+* qstart is the test cell's stored value: 0 for the write of 1, 1 for the write of 0.
+* The rest of the row holds the other value and is written with it again.
+.param qstart = 0
 
-xcell wwl 0 wbl vdd vddcell vdd 0 sm_bitcell
-xassist wwl vddcell vdd 0 sm_rowassist
+* the row on its swept wordline: the cell under test and the rest
+* The cells come first, so that a mismatch sample draws the same devices for the cell under
+* test here as for column 0 of the row-slice deck.
+xcell wwlt 0 wblt vdd vddcell vdd 0 sm_bitcell
+xrest1 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest2 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest3 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest4 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest5 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest6 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest7 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest8 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest9 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest10 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest11 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest12 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest13 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest14 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xrest15 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
 
-* Rest of the row
-* The other 15 cells hold the opposite of the cell under test and are written with that value again.
-* Cells holding 1 drive current back through A2 and L1 into VDDCELL and lift the assist level, which
-* is the hard case for writing 1. Cells holding 0 leave the level at its lowest, the hard case for writing 0.
-xload1 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload2 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload3 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload4 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload5 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload6 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload7 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload8 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload9 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload10 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload11 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload12 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload13 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload14 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
-xload15 wwl 0 wblload vdd vddcell vdd 0 sm_bitcell
+* supplies: the periphery through its header
+vsup vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
+vhdr hdr_off 0 0
+xheader hdr_off vddp vdd 0 sm_header
 
-* Starting state
-* qstart picks the state of both sweeps. alterparam and reset keep the sample's mismatch draw.
-.nodeset v(xcell.q)={qstart} v(xcell.qb)={vdd-qstart}
-.nodeset
-+ v(xload1.q)={vdd-qstart} v(xload1.qb)={qstart}
-+ v(xload2.q)={vdd-qstart} v(xload2.qb)={qstart}
-+ v(xload3.q)={vdd-qstart} v(xload3.qb)={qstart}
-+ v(xload4.q)={vdd-qstart} v(xload4.qb)={qstart}
-+ v(xload5.q)={vdd-qstart} v(xload5.qb)={qstart}
-+ v(xload6.q)={vdd-qstart} v(xload6.qb)={qstart}
-+ v(xload7.q)={vdd-qstart} v(xload7.qb)={qstart}
-+ v(xload8.q)={vdd-qstart} v(xload8.qb)={qstart}
-+ v(xload9.q)={vdd-qstart} v(xload9.qb)={qstart}
-+ v(xload10.q)={vdd-qstart} v(xload10.qb)={qstart}
-+ v(xload11.q)={vdd-qstart} v(xload11.qb)={qstart}
-+ v(xload12.q)={vdd-qstart} v(xload12.qb)={qstart}
-+ v(xload13.q)={vdd-qstart} v(xload13.qb)={qstart}
-+ v(xload14.q)={vdd-qstart} v(xload14.qb)={qstart}
-+ v(xload15.q)={vdd-qstart} v(xload15.qb)={qstart}
+* decoder with the boost: row 0 selected, WREN pulsed for the delivered WWL
+vhi hi_source 0 {vdd}
+rhi hi_source hi_in 100
+xbufhi hi hi_in vdrive 0 sg13g2_buf_2
+vlo lo_source 0 0
+rlo lo_source lo_in 100
+xbuflo lo lo_in vdrive 0 sg13g2_buf_2
+vwren wren_source 0 pulse(0 {vdd} 1n 0.1n 0.1n 3n 20n)
+rwren wren_source wren_in 100
+xbufwren wren wren_in vdrive 0 sg13g2_buf_4
+xrowdec lo hi lo hi lo hi lo hi lo wren lo lo rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 was0 was1 was2 was3 was4 was5 was6 was7 was8 was9 was10 was11 was12 was13 was14 was15 vddp 0 sm_rowdec
+xcw_wwl wwl 0 cparasitic c=22f
+
+* One sweep of vsw releases the cells into the drooped row (0 to 1) and then raises the
+* row's WWL (1 to 2), so every point follows from the one before.
+vsw sw 0 0
+vwas was_source 0 {vdd}
+rwas was_source was 100
+bwwl wwlt_source 0 v = 1.6 * min(max(v(sw) - 1, 0), 1)
+rwwl wwlt_source wwlt 100
+
+* row assist, droop held by WAS and by the swept wordline
+xassist was wwlt vddcell vdd 0 sm_rowassist
+
+* write drivers: the whole row is written with the value the test cell takes
+vdt dt_source 0 {vdd*(1-qstart)}
+rdt dt_source dt 100
+vdr dr_source 0 {vdd*(1-qstart)}
+rdr dr_source dr 100
+xwdt dt wblt vddp 0 sm_wdrv
+xwdr dr wblrest vddp 0 sm_wdrv
+
+* starting state: each cell held at its stored value while vsw goes from 0 to 1,
+* the hold fading from 1 mS to nothing, so the sweep starts from a set latch
+bxcell xcell.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xcell.q) - qstart * v(vddcell))
+bxrest1 xrest1.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest1.q) - (1-qstart) * v(vddcell))
+bxrest2 xrest2.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest2.q) - (1-qstart) * v(vddcell))
+bxrest3 xrest3.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest3.q) - (1-qstart) * v(vddcell))
+bxrest4 xrest4.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest4.q) - (1-qstart) * v(vddcell))
+bxrest5 xrest5.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest5.q) - (1-qstart) * v(vddcell))
+bxrest6 xrest6.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest6.q) - (1-qstart) * v(vddcell))
+bxrest7 xrest7.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest7.q) - (1-qstart) * v(vddcell))
+bxrest8 xrest8.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest8.q) - (1-qstart) * v(vddcell))
+bxrest9 xrest9.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest9.q) - (1-qstart) * v(vddcell))
+bxrest10 xrest10.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest10.q) - (1-qstart) * v(vddcell))
+bxrest11 xrest11.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest11.q) - (1-qstart) * v(vddcell))
+bxrest12 xrest12.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest12.q) - (1-qstart) * v(vddcell))
+bxrest13 xrest13.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest13.q) - (1-qstart) * v(vddcell))
+bxrest14 xrest14.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest14.q) - (1-qstart) * v(vddcell))
+bxrest15 xrest15.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest15.q) - (1-qstart) * v(vddcell))
+.ic v(vddp)={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-let top = 0.95 * vsupply
-let bottom = -0.2 * vsupply
-let wwltop = 1.4 * vsupply
-let step = vsupply / 1000
 
-* write 0, cell starts at Q high
-dc vwbl $&top $&bottom -$&step
-wrdata write0.dat v(xcell.q) v(xcell.qb)
+* delivered WWL of the boosted row
+tran 50p 5n
+wrdata boost.dat v(wwl)
 
-* write 1, cell starts at Q low
-alterparam qstart = 0
+* write 1: the cell holds 0, the rest 1
 reset
-dc vwwl 0 $&wwltop $&step
-wrdata write1.dat v(xcell.q) v(xcell.qb)
+dc vsw 0 2 0.01
+meas dc droop_write1 find v(vddcell) at=1
+let wwl = v(wwlt)[100,200]
+let q = v(xcell.q)[100,200]
+let qb = v(xcell.qb)[100,200]
+setscale wwl
+wrdata write1.dat q qb
+
+* write 0: the cell holds 1, the rest 0
+alterparam qstart = 1
+reset
+dc vsw 0 2 0.01
+meas dc droop_write0 find v(vddcell) at=1
+let wwl = v(wwlt)[100,200]
+let q = v(xcell.q)[100,200]
+let qb = v(xcell.qb)[100,200]
+setscale wwl
+wrdata write0.dat q qb
 .endc
 
 .end

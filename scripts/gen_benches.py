@@ -32,7 +32,7 @@ class Bench:
     title: str
     edges: list = field(default_factory=list)
     reset_edges: int = 1            # RST_N is low until after this many edges
-    stop_after: float = 0.0         # extra simulated time after the last edge
+    tail: float = PERIOD            # simulated time after the last listed edge
     clock_stops: tuple = ()         # (first edge held low, first edge running again)
     data_file: str = ""
     extra: list = field(default_factory=list)
@@ -40,6 +40,7 @@ class Bench:
     saves: list = field(default_factory=list)
     preset: dict = field(default_factory=dict)   # row: word held from power-up
     sleep_from_flop: bool = False   # SLEEP through a kit flip-flop on the rising edge
+    sleep_delay: float = INPUT_DELAY  # SLEEP moves this long after the rising edge before
     step: float = 0.1e-9            # also ngspice's largest step
 
     def edge_time(self, index):
@@ -47,7 +48,7 @@ class Bench:
 
     @property
     def stop(self):
-        return self.edge_time(len(self.edges)) + self.stop_after
+        return self.edge_time(len(self.edges) - 1) + self.tail
 
 
 def read(address, sleep=0):
@@ -71,27 +72,31 @@ def seconds(value):
     return f"{value * 1e9:.4f}n"
 
 
-def pwl(levels, bench):
-    """A PWL of 0/1 levels, one for each edge, each set INPUT_DELAY after the edge before."""
+def pwl(levels, bench, delay=INPUT_DELAY):
+    """A PWL of 0/1 levels, one for each edge, each set delay after the edge before."""
     points, last = [(0.0, levels[0])], levels[0]
     for index, level in enumerate(levels[1:], start=1):
         if level != last:
-            start = bench.edge_time(index - 1) + INPUT_DELAY
+            start = bench.edge_time(index - 1) + delay
             points += [(start, last), (start + EDGE, level)]
             last = level
     return " ".join(f"{seconds(time)} {'{vdd}' if level else '0'}" for time, level in points)
 
 
-def clock_pwl(bench):
-    points = [(0.0, 0)]
-    held = range(*bench.clock_stops) if bench.clock_stops else range(0)
-    for index in range(len(bench.edges) + 1):
-        if index in held:
-            continue
-        rise = bench.edge_time(index)
-        fall = rise + PERIOD / 2
-        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (fall - EDGE / 2, 1), (fall + EDGE / 2, 0)]
-    return " ".join(f"{seconds(time)} {'{vdd}' if level else '0'}" for time, level in points)
+def clock_pulse(first_edge, count=None):
+    """A 100 MHz pulse train from edge first_edge, count pulses long or running to the end."""
+    rise = FIRST_EDGE + first_edge * PERIOD - EDGE / 2
+    train = f"pulse(0 {{vdd}} {seconds(rise)} {seconds(EDGE)} {seconds(EDGE)} {seconds(PERIOD / 2 - EDGE)} {seconds(PERIOD)}"
+    return train + (f" {count})" if count else ")")
+
+
+def clock_sources(bench):
+    """CLK as one pulse source, or two in series where the clock stops and starts again."""
+    if not bench.clock_stops:
+        return [f"vclk clk_source 0 {clock_pulse(0)}"]
+    held, running = bench.clock_stops
+    return [f"vclk clk_source clk_restart {clock_pulse(0, held)}",
+            f"vclk_restart clk_restart 0 {clock_pulse(running)}"]
 
 
 def signal_levels(bench):
@@ -151,12 +156,14 @@ def deck(bench):
 
     lines.append("* stimulus: sources through 100 ohm into kit buffers")
     levels = signal_levels(bench)
-    lines.append(f"vclk clk_source 0 pwl({clock_pwl(bench)})")
+    lines += clock_sources(bench)
     lines.append(f"rclk clk_source clk_in {SOURCE_OHMS}")
     lines.append("xclkbuf clk clk_in vdrive 0 sg13g2_buf_8")
     lines.append("xclkcap clk_in 0 cparasitic c=2f")
     for name, values in levels.items():
-        if name == "sleep" and bench.sleep_from_flop:
+        if name == "sleep" and not bench.sleep_from_flop:
+            lines += driven_input(name, f"pwl({pwl(values, bench, bench.sleep_delay)})")
+        elif name == "sleep":
             lines += driven_input(name, f"pwl({pwl(values, bench)})", pin="sleep_d")
             lines.append("xff_sleep sleep clk sleep_d vdrive vdrive 0 sg13g2_dfrbpq_1")
         else:
@@ -184,51 +191,61 @@ def deck(bench):
         "let half = v(vdrive)[0] / 2",
     ]
     lines += bench.control
-    lines += [".endc", "", ".end", ""]
+    lines += ["rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
 MEMORY_VECTORS = ["clk", "en", "we", "ready"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
 MEMORY_VECTORS += [f"q{bit}" for bit in range(BITS)]
-WWL_SUM = " + ".join(f"v(xdut.wwl{row})" for row in range(WORDS))
 
 
 def vddp_watch():
-    """Lowest VDDP over VDD while any WWL is high: only one WWL is ever high, so their sum stands for it."""
+    """Lowest VDDP over VDD while any WWL is high."""
+    # The unselected wordlines sit a few tens of mV up while VDDP ramps, so their sum would read as
+    # a wordline high; the highest of them is taken with ngspice's two-argument max, nested.
+    highest = "v(xdut.wwl0)"
+    for row in range(1, WORDS):
+        highest = f"max({highest}, v(xdut.wwl{row}))"
     return [
-        f"let wwl_any = {WWL_SUM}",
+        f"let wwl_any = {highest}",
         "let vddp_ratio = v(xdut.vddp) / v(vdd) + 10 * (wwl_any lt (0.5 * v(vdd)))",
         "meas tran vddp_min_ratio min vddp_ratio",
     ]
 
 
+WAKE_WRITE_ROW = 6
+
+
 def function_bench():
-    edges = [idle(sleep=1), idle(sleep=0)]                     # reset, then wake-up from a discharged VDDP
+    # Reset, then an all-ones write at the first edge that accepts after release from a
+    # discharged VDDP, read back at once; those 16 bits are reported apart from bits_correct.
+    edges = [idle(sleep=1), write(WAKE_WRITE_ROW, 0xFFFF), read(WAKE_WRITE_ROW)]
+    wake_write = FIRST_EDGE + PERIOD
     edges += [write(address, checkerboard(address)) for address in range(WORDS)]
     edges += [read(address) for address in range(WORDS)]
     edges += [write(address, checkerboard(address, True)) for address in range(WORDS)]
     # The last read is taken at the edge that samples SLEEP, so Q must hold until the next edge captures it.
     edges += [read(address) for address in range(WORDS - 1)] + [read(WORDS - 1, sleep=1)]
     entry = len(edges) - 1
-    edges += [idle(sleep=1) for _ in range(5)]
+    edges += [idle(sleep=1) for _ in range(3)]
     edges += [idle(sleep=0)]
     edges += [read(address) for address in range(WORDS)]
     edges += [idle()]
-    # CLK stops once ASLEEP is up and restarts for the wake-up, as the user may do.
-    stopped = (entry + 3, entry + 6)
-    asleep_at = FIRST_EDGE + (entry + 4) * PERIOD
+    # CLK stops for one cycle once ASLEEP is up and restarts for the wake-up, as the user may do.
+    stopped = (entry + 3, entry + 4)
+    asleep_at = FIRST_EDGE + (entry + 3) * PERIOD
     saves = [f"v({name})" for name in MEMORY_VECTORS] + ["v(asleep)", "v(vdd)", "v(xdut.vddp)"]
     saves += [f"v(xdut.wwl{row})" for row in range(WORDS)]
     control = vddp_watch() + [
+        f"meas tran wake_vddp_min_ratio min vddp_ratio from={seconds(wake_write)} to={seconds(wake_write + PERIOD)}",
         f"meas tran asleep_level find v(asleep) at={seconds(asleep_at)}",
         f"meas tran vdd_level find v(vdd) at={seconds(asleep_at)}",
         "let asleep_ratio = asleep_level / vdd_level",
         "print asleep_ratio",
         "wrdata function.dat " + " ".join(f"v({name})" for name in MEMORY_VECTORS),
-        "rusage all",
     ]
-    return Bench("function", "Smiora function bench: checkerboard, inverse, power-down and wake-up", edges,
-                 reset_edges=1, stop_after=2e-9, clock_stops=stopped, saves=saves, control=control)
+    return Bench("function", "Smiora function bench: wake-up write, checkerboard, inverse, power-down and wake-up",
+                 edges, reset_edges=1, tail=1e-9, clock_stops=stopped, saves=saves, control=control)
 
 
 def hazards_bench():
@@ -252,7 +269,7 @@ def hazards_bench():
         + " ".join(f"v(xdut.rbl{bit})" for bit in range(BITS)) + " " + " ".join(f"v(q{bit})" for bit in range(BITS)),
     ]
     return Bench("hazards", "Smiora hazards bench: complementary rows, unique rows, alternating reads, refused accesses",
-                 edges, stop_after=2e-9, saves=saves, control=control)
+                 edges, tail=PERIOD + 2e-9, saves=saves, control=control)
 
 
 ACCESS_EDGE = 3
@@ -260,7 +277,7 @@ ACCESS_EDGE = 3
 
 def access_bench():
     # Rows 14 and 15 hold their words from power-up, so the figure is the read path's alone.
-    edges = [idle(sleep=1), idle(sleep=0), read(14), read(15), idle()]
+    edges = [idle(sleep=1), idle(sleep=0), read(14), read(15)]
     assert edges[ACCESS_EDGE] == read(15)
     rise = FIRST_EDGE + ACCESS_EDGE * PERIOD
     saves = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)] + ["v(xdut.rwl15)", "v(xdut.so15)"]
@@ -270,8 +287,9 @@ def access_bench():
         "print rwl_to_so_ns",
         "wrdata access.dat v(clk) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
     ]
+    # The run stops 1 ns after CLK falls, once the Q latch has closed on the measured read.
     bench = Bench("access", "Smiora access bench: read of 0 on row 15 after a read of 1", edges,
-                  stop_after=1e-9, saves=saves, control=control)
+                  tail=PERIOD / 2 + 1e-9, saves=saves, control=control)
     bench.preset = {14: 0xFFFF, 15: 0x0000}
     return bench
 
@@ -280,18 +298,19 @@ WAKE_WORD = 0xA5C3
 
 
 def cell_states(row, word, array="xdut.xarray"):
+    # The array is simulated as its flat extraction, where a cell's Q is the net xcell_R_C_q.
     lines = []
     for bit in range(BITS):
         high, low = ("q", "qb") if word >> bit & 1 else ("qb", "q")
         cell = f"v({array}.xcell_{row}_{bit}"
-        lines.append(f".ic {cell}.{high})={{vdd}} {cell}.{low})=0")
+        lines.append(f".ic {cell}_{high})={{vdd}} {cell}_{low})=0")
     return lines
 
 
 def wake_bench():
     # Asleep from reset with VDDP at 0 V and word 9 already stored; SLEEP comes from a kit
-    # flip-flop, so it falls just after edge 3 and is sampled at the falling edge that follows.
-    edges = [idle(sleep=1), idle(sleep=1), idle(sleep=1), idle(sleep=0), read(9), idle()]
+    # flip-flop, so it falls just after edge 2 and is sampled at the falling edge that follows.
+    edges = [idle(sleep=1), idle(sleep=1), idle(sleep=0), read(9)]
     saves = ["v(sleep)", "v(vdd)", "v(xdut.vddp)", "v(xdut.iso)"] + [f"v(q{bit})" for bit in range(BITS)]
     control = [
         "meas tran vddp_iso find v(xdut.vddp) when v(xdut.iso)=$&half fall=1",
@@ -301,19 +320,18 @@ def wake_bench():
         "wrdata wake.dat v(sleep) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
     ]
     bench = Bench("wake", "Smiora wake-up bench: release with VDDP discharged, read at the first accepting edge",
-                  edges, reset_edges=1, stop_after=0, saves=saves, control=control, sleep_from_flop=True)
+                  edges, reset_edges=1, tail=PERIOD - 1e-9, saves=saves, control=control, sleep_from_flop=True)
     bench.preset = {9: WAKE_WORD}
     return bench
 
 
-def wake_write_bench():
-    # Release from a discharged VDDP straight into an all-ones write, then read it back.
-    edges = [idle(sleep=1), idle(sleep=1), idle(sleep=1), idle(sleep=0), write(6, 0xFFFF), read(6), idle()]
-    saves = [f"v({name})" for name in MEMORY_VECTORS] + ["v(vdd)", "v(xdut.vddp)"]
-    saves += [f"v(xdut.wwl{row})" for row in range(WORDS)]
-    control = vddp_watch() + ["wrdata wakewrite.dat " + " ".join(f"v({name})" for name in MEMORY_VECTORS)]
-    bench = Bench("wakewrite", "Smiora wake-up bench: all-ones write at the first accepting edge after a full discharge",
-                  edges, reset_edges=1, stop_after=2e-9, saves=saves, control=control, sleep_from_flop=True)
+def wake_late_bench():
+    # As the wake bench, but SLEEP falls 0.1 ns after a falling edge, the latest release there is:
+    # it waits a whole cycle for the next falling edge.
+    bench = wake_bench()
+    bench.name, bench.title = "wake_late", "Smiora wake-up record: SLEEP falling just after a falling edge"
+    bench.sleep_from_flop, bench.sleep_delay = False, PERIOD / 2 + 0.1e-9
+    bench.control = [line.replace("wake.dat", "wake_late.dat") for line in bench.control]
     return bench
 
 
@@ -335,18 +353,55 @@ def power_bench():
         "print active_uw",
     ]
     return Bench("power", "Smiora active power bench: alternating writes and reads at 100 MHz", edges,
-                 stop_after=1e-9, saves=saves, control=control)
+                 tail=PERIOD + 1e-9, saves=saves, control=control)
+
+
+def asleep_macros(vddp):
+    """Two macros, one storing all 0 and one all 1, each on its own VDD source, VDDP starting at vddp."""
+    lines = []
+    for pattern in (0, 1):
+        instance = f"xall{pattern}"
+        lines.append(f"* macro storing all {pattern}")
+        lines.append(f"{instance} " + " ".join(macro_pins(str(pattern))) + " smiora")
+        lines += q_load(f"{pattern}_")
+        lines.append(f".ic v({instance}.vddp)={vddp}")
+        for row in range(WORDS):
+            lines += cell_states(row, 0xFFFF * pattern, f"{instance}.xarray")
+        lines.append("")
+    return lines
+
+
+def pd_supplies():
+    lines = ["* supplies: each macro through 1 ohm, the sequencers and the bench drivers apart",
+             "vseq vddc 0 {vdd}", "vdrive vdrive 0 {vdd}"]
+    for pattern in (0, 1):
+        lines += [f"vsup{pattern} vdd_source{pattern} 0 {{vdd}}", f"rsup{pattern} vdd_source{pattern} vdd{pattern} 1"]
+    return lines + [""]
+
+
+def pd_current(start, stop):
+    """Mean supply current of each macro from start to stop, and the larger of the two as ipd_na."""
+    return [
+        f"meas tran current_all0 avg i(vsup0) from={seconds(start)} to={seconds(stop)}",
+        f"meas tran current_all1 avg i(vsup1) from={seconds(start)} to={seconds(stop)}",
+        f"meas tran vddp_all0 find v(xall0.vddp) at={seconds(stop)}",
+        f"meas tran vddp_all1 find v(xall1.vddp) at={seconds(stop)}",
+        "let ipd_all0_na = -current_all0 * 1e9",
+        "let ipd_all1_na = -current_all1 * 1e9",
+        "let ipd_na = max(ipd_all0_na, ipd_all1_na)",
+        "print ipd_all0_na ipd_all1_na ipd_na",
+    ]
+
+
+PDCUR_STOP = 1e-6
+PDCUR_WINDOW = 200e-9
 
 
 def pdcur_deck():
-    """Two macros asleep from reset, one storing all 0 and one all 1, each on its own VDD source."""
+    """Both macros asleep from reset with CLK held and VDDP from 0 V."""
     lines = ["Smiora power-down current bench (generated by scripts/gen_benches.py)", "",
              ".include smiora_cells.inc", "", f".option {MACRO_OPTIONS}", ""]
-    lines += ["* supplies: each macro through 1 ohm, the sequencers and the bench drivers apart",
-              "vseq vddc 0 {vdd}", "vdrive vdrive 0 {vdd}"]
-    for pattern in (0, 1):
-        lines += [f"vsup{pattern} vdd_source{pattern} 0 {{vdd}}", f"rsup{pattern} vdd_source{pattern} vdd{pattern} 1"]
-    lines.append("")
+    lines += pd_supplies()
 
     held = {"clk": 0, "en": 0, "we": 0, "sleep": 1, "rst_n": 0} | {f"a{bit}": 0 for bit in range(4)}
     held |= {f"d{bit}": 0 for bit in range(BITS)}
@@ -355,30 +410,63 @@ def pdcur_deck():
         lines += driven_input(name, "{vdd}" if level else "0")
     lines.append("")
 
-    for pattern in (0, 1):
-        instance = f"xall{pattern}"
-        lines.append(f"* macro storing all {pattern}")
-        lines.append(f"{instance} " + " ".join(macro_pins(str(pattern))) + " smiora")
-        lines += q_load(f"{pattern}_")
-        # VDDP starts discharged, so the header sees its whole drain-source voltage from the start.
-        lines.append(f".ic v({instance}.vddp)=0")
-        for row in range(WORDS):
-            lines += cell_states(row, 0xFFFF * pattern, f"{instance}.xarray")
-        lines.append("")
+    # VDDP starts discharged, so the header sees its whole drain-source voltage from the start.
+    lines += asleep_macros("0")
+    lines += [".control", "save i(vsup0) i(vsup1) v(xall0.vddp) v(xall1.vddp)",
+              f"tran 5n {seconds(PDCUR_STOP)}"]
+    lines += pd_current(PDCUR_STOP - PDCUR_WINDOW, PDCUR_STOP)
+    lines += ["rusage all", ".endc", "", ".end", ""]
+    return "\n".join(lines)
 
-    lines += [
-        ".control",
-        "save i(vsup0) i(vsup1) v(xall0.vddp) v(xall1.vddp)",
-        "tran 5n 1u",
-        "meas tran current_all0 avg i(vsup0) from=800n to=1u",
-        "meas tran current_all1 avg i(vsup1) from=800n to=1u",
-        "meas tran vddp_all0 find v(xall0.vddp) at=1u",
-        "meas tran vddp_all1 find v(xall1.vddp) at=1u",
-        "let ipd_all0_na = -current_all0 * 1e9",
-        "let ipd_all1_na = -current_all1 * 1e9",
-        "let ipd_na = max(ipd_all0_na, ipd_all1_na)",
-        "print ipd_all0_na ipd_all1_na ipd_na",
-        ".endc", "", ".end", ""]
+
+SETTLED_STOP = 40e-6
+
+
+def pdcur_settled_deck():
+    """Both macros awake, then into power-down through the sequencer, CLK stopped at ASLEEP."""
+    # Woken from reset with VDDP still charged, so the header turns on without a surge. SLEEP
+    # is sampled high at edge 2, the header turns off at edge 4, and CLK stops after it.
+    edges = [idle(sleep=1), idle(sleep=0), idle(sleep=1), idle(sleep=1), idle(sleep=1)]
+    bench = Bench("pdcur_settled", "", edges)
+    levels = signal_levels(bench)
+    lines = ["Smiora settled power-down current: entry through the sequencer, CLK stopped at ASLEEP"
+             " (generated by scripts/gen_benches.py)", "",
+             ".include smiora_cells.inc", "", f".option {MACRO_OPTIONS}", ""]
+    lines += pd_supplies()
+    lines.append("* stimulus: sources through 100 ohm into kit buffers, CLK stopped low after edge 4")
+    lines.append(f"vclk clk_source 0 {clock_pulse(0, len(edges))}")
+    lines.append(f"rclk clk_source clk_in {SOURCE_OHMS}")
+    lines.append("xclkbuf clk clk_in vdrive 0 sg13g2_buf_8")
+    lines.append("xclkcap clk_in 0 cparasitic c=2f")
+    for name, values in levels.items():
+        lines += driven_input(name, f"pwl({pwl(values, bench)})")
+    lines.append("")
+    lines += asleep_macros("{vdd}")
+
+    # VDDP is settled once it moves less than 1 mV/us over the last microsecond.
+    lines += [".control", "save i(vsup0) i(vsup1) v(xall0.vddp) v(xall1.vddp) v(asleep0) v(asleep1) v(vdrive)",
+              f"tran 10n {seconds(SETTLED_STOP)}"]
+    lines += pd_current(SETTLED_STOP - PDCUR_WINDOW, SETTLED_STOP)
+    # Entry: from the edge that samples SLEEP (edge 2) to 5 ns after the header turns off (edge 4).
+    entry_start, entry_stop = bench.edge_time(2), bench.edge_time(4) + 5e-9
+    for pattern in (0, 1):
+        lines += [
+            f"meas tran entry_avg{pattern} avg i(vsup{pattern}) from={seconds(entry_start)} to={seconds(entry_stop)}",
+            f"meas tran entry_peak{pattern} min i(vsup{pattern}) from={seconds(entry_start)} to={seconds(entry_stop)}",
+        ]
+    lines += ["let entry_avg_ua = -min(entry_avg0, entry_avg1) * 1e6",
+              "let entry_peak_ua = -min(entry_peak0, entry_peak1) * 1e6",
+              "print entry_avg_ua entry_peak_ua"]
+    for pattern in (0, 1):
+        lines += [
+            f"meas tran vddp_before{pattern} find v(xall{pattern}.vddp) at={seconds(SETTLED_STOP - 1e-6)}",
+            f"let drift{pattern} = abs(vddp_all{pattern} - vddp_before{pattern}) * 1e3",
+            f"meas tran asleep_level{pattern} find v(asleep{pattern}) at={seconds(SETTLED_STOP)}",
+        ]
+    lines += ["let vddp_drift_mv_us = max(drift0, drift1)",
+              "let asleep_ratio = min(asleep_level0, asleep_level1) / v(vdrive)[0]",
+              "print vddp_all0 vddp_all1 vddp_drift_mv_us asleep_ratio",
+              "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -394,7 +482,8 @@ def ratio_deck():
         lines.append(f"rrwl{row} rwl{row} 0 {SOURCE_OHMS}")
     for row in range(WORDS):
         lines.append(f"rwwl{row} wwl{row} 0 {SOURCE_OHMS}")
-        lines.append(f"xassist{row} wwl{row} vddcell{row} vdd 0 sm_rowassist")
+        lines.append(f"rwas{row} was{row} 0 {SOURCE_OHMS}")
+        lines.append(f"xassist{row} was{row} wwl{row} vddcell{row} vdd 0 sm_rowassist")
     lines.append("")
     # The sources on RBL stand where the sense stage would trip: the current into each is the measurement.
     lines.append("* RBL held at the sense trip, WBL low, precharge off, keepers off")
@@ -428,10 +517,10 @@ def ratio_deck():
     return "\n".join(lines)
 
 
-DECKS = {"pdcur": pdcur_deck, "ratio": ratio_deck}
+DECKS = {"pdcur": pdcur_deck, "ratio": ratio_deck, "pdcur_settled": pdcur_settled_deck}
 
 BENCHES = {"function": function_bench, "hazards": hazards_bench, "access": access_bench, "wake": wake_bench,
-           "wakewrite": wake_write_bench, "power": power_bench}
+           "power": power_bench, "wake_late": wake_late_bench}
 
 
 def main():

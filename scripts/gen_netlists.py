@@ -6,17 +6,16 @@ from pathlib import Path
 
 WORDS = 16
 BITS = 16
-ASSIST_STAGES = 7      # delay cells from CLKW to the end of the assist pulse
+# Delay cells from the write start to the end of the write pulse: WWL must be down 1 ns
+# before the falling edge at SS 1.08 V 100 C, and up long enough to write at SS -20 C.
+WRITE_CHAIN = ["sg13g2_dlygate4sd3_1"] * 4 + ["sg13g2_dlygate4sd1_1"]
 
-# Estimated wire loads until the core is drawn. The cell pitch is taken as 2.6 um
-# (column) by 4.2 um (row) at about 0.2 fF/um of Metal2 or Metal3 with its neighbours.
+# Estimated wire loads of the periphery. The core is drawn, so the array's own lines
+# come from its extraction.
 WIRE_FF = {
-    "RBL": 9,       # 16 cells, 42 um
-    "WBL": 9,
-    "RWL": 14,      # 16 cells, 68 um
-    "WWL": 14,
-    "VDDCELL": 14,
     "GLOBAL": 20,   # control lines that run across all 16 columns
+    "VBST": 14,     # boosted rail along the 16 WWL drivers
+    "VBST_WELL": 3, # n-well of one WWL driver and its NAND3 on VBST
 }
 
 
@@ -58,13 +57,6 @@ def array():
         lines.append(f"xpre{column} PCREQ ISO SO{column} RBL{column} VDD VSS sm_precharge")
     lines.append("")
 
-    lines.append("* estimated wire loads")
-    for row in range(WORDS):
-        for net in ("RWL", "WWL", "VDDCELL"):
-            lines.append(f"xcw_{net.lower()}{row} {net}{row} VSS cparasitic c={WIRE_FF[net]}f")
-    for column in range(BITS):
-        for net in ("RBL", "WBL"):
-            lines.append(f"xcw_{net.lower()}{column} {net}{column} VSS cparasitic c={WIRE_FF[net]}f")
     lines += [".ends sm_array", ""]
     return lines
 
@@ -84,7 +76,7 @@ def rowdec():
     for row in range(WORDS):
         p0, p1 = f"P0_{row & 3}", f"P1_{row >> 2}"
         lines.append(f"xrwl{row} {p0} {p1} RDEN RWL{row} VDDP VSS sm_wldec")
-        lines.append(f"xwwl{row} {p0} {p1} WREN WWL{row} VDDP VSS sm_wldec")
+        lines.append(f"xwwl{row} {p0} {p1} WREN WWL{row} VBST VSS sm_wldec")
         lines.append(f"xwas{row} {p0} {p1} WAEN WAS{row} VDDP VSS sm_wldec")
     lines.append("")
 
@@ -93,6 +85,14 @@ def rowdec():
     for row in range(WORDS):
         for net in ("RWL", "WWL", "WAS"):
             lines.append(f"xcl_{net.lower()}{row} {net}{row} ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1")
+    lines.append("")
+
+    # The WWL decoders run from the boosted rail, so an unselected driver's gate rises with it.
+    lines.append("* write wordline boost and its rail")
+    lines.append("xboost WREN VBST VDDP VSS sm_wwlboost")
+    lines.append(f"xcw_vbst VBST VSS cparasitic c={WIRE_FF['VBST']}f")
+    for row in range(WORDS):
+        lines.append(f"xcw_vbst_well{row} VBST VSS cparasitic c={WIRE_FF['VBST_WELL']}f")
     lines.append("")
 
     lines.append("* predecode wires, 12 gates and 70 um each")
@@ -141,23 +141,29 @@ def ctrl():
         "xrden RDEN RDEN0 VDDP VSS sg13g2_buf_4",
         "",
     ]
-    # A write collapses the row supply from the rising edge, raises WWL about 0.5 ns later and
-    # restores the supply about 2 ns before the falling edge, so the latch settles with WWL high.
+    # A write is one self-timed pulse from the rising edge, the length of WRITE_CHAIN.
+    # WAS droops the row one delay cell before WWL rises and lets it return one delay cell
+    # after WWL falls, so the droop covers the wordline at both ends.
     lines += [
-        "* write timing chain",
+        "* write pulse: start, self-timed end",
+        "xwgo WGO WR CLKI VDDP VSS sg13g2_and2_1",
     ]
-    chain = ["CLKW"] + [f"CLKA{stage}" for stage in range(1, ASSIST_STAGES)] + ["CLKA"]
-    for stage, (source, target) in enumerate(zip(chain, chain[1:]), start=1):
-        lines.append(f"xclka{stage} {target} {source} VDDP VSS sg13g2_dlygate4sd3_1")
+    chain = ["WGO"] + [f"WST{stage}" for stage in range(1, len(WRITE_CHAIN))] + ["WSTOP"]
+    for stage, (source, target, cell) in enumerate(zip(chain, chain[1:], WRITE_CHAIN), start=1):
+        lines.append(f"xwst{stage} {target} {source} VDDP VSS {cell}")
     lines += [
-        "xclkab CLKAB CLKA VDDP VSS sg13g2_inv_1",
+        "xwstopb WSTOPB WSTOP VDDP VSS sg13g2_inv_1",
+        "xwpulse WPULSE WGO WSTOPB VDDP VSS sg13g2_and2_1",
         "",
-        "* assist select and write wordline enables",
-        "xwaen0 WAEN0 WR CLKI CLKAB VDDP VSS sg13g2_and3_1",
+        "* assist select around the wordline enable",
+        "xwlead WLEAD WPULSE VDDP VSS sg13g2_dlygate4sd1_1",
+        "xwaen0 WAEN0 WPULSE WLEAD VDDP VSS sg13g2_or2_1",
         "xwaen WAEN WAEN0 VDDP VSS sg13g2_buf_4",
-        "xwren0 WREN0 WR CLKI CLKW VDDP VSS sg13g2_and3_1",
+        "xwren0 WREN0 WPULSE WLEAD VDDP VSS sg13g2_and2_1",
         "xwren WREN WREN0 VDDP VSS sg13g2_buf_4",
         "",
+    ]
+    lines += [
         # The delayed clock keeps the precharge off until every RWL is low, and holds
         # the sense latch shut until the selected RWL is up.
         "* precharge request, off from the rising edge to the delayed falling edge",
@@ -200,7 +206,7 @@ def top():
 
     lines.append("* row write assists on VDD")
     for row in range(WORDS):
-        lines.append(f"xassist{row} WAS{row} VDDCELL{row} VDD VSS sm_rowassist")
+        lines.append(f"xassist{row} WAS{row} WWL{row} VDDCELL{row} VDD VSS sm_rowassist")
     lines.append("")
 
     lines.append("* array with precharge")

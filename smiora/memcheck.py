@@ -65,14 +65,19 @@ def replay(waves, controls, buses, vdd):
     return edges, accesses
 
 
-def check(path, vdd):
-    """Figures of the replay and one line for every wrong read."""
+def check(path, vdd, wake_reads=0):
+    """Figures of the replay and one line for every wrong read.
+
+    The first wake_reads reads check a write made at the first edge after wake-up. Their bits go to
+    wake_write_bits and wake_write_read, apart from the main count.
+    """
     waves = load(path, transient=True)
     controls, buses = pins(waves)
     edges, accesses = replay(waves, controls, buses, vdd)
 
     wrong = []
     reads = writes = correct = 0
+    wake_correct = wake_read = 0
     for access in accesses:
         if access.write:
             writes += 1
@@ -82,29 +87,41 @@ def check(path, vdd):
         if access.index + 1 == len(edges):
             raise DataError(f"{path}: read at {edge * 1e9:.3f} ns is at the last clk edge, so Q is never sampled")
         got = word(waves.scale, buses["q"], edges[access.index + 1] - SETUP, vdd / 2)
-        reads += 1
         if expected is None:
             right = 0
         else:
             right = WIDTH - bin(expected ^ got).count("1")
-        correct += right
+        if wake_read < WIDTH * wake_reads:
+            wake_read += WIDTH
+            wake_correct += right
+        else:
+            reads += 1
+            correct += right
         if right < WIDTH:
             shown = "unwritten" if expected is None else f"0x{expected:04x}"
             wrong.append(f"wrong read at {edge * 1e9:.3f} ns: address 0x{address:x}, "
                          f"expected {shown}, got 0x{got:04x}")
 
+    if wake_read < WIDTH * wake_reads:
+        raise DataError(f"{path}: {wake_read // WIDTH} reads, expected at least {wake_reads} after wake-up")
     figures = {"bits_correct": correct, "bits_read": WIDTH * reads, "reads": reads, "writes": writes}
+    if wake_reads:
+        figures |= {"wake_write_bits": wake_correct, "wake_write_read": wake_read}
     return figures, wrong
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="smiora.memcheck", description=__doc__)
     parser.add_argument("file", help="wrdata table of time, clk, en, we, ready, a0..a3, d0..d15, q0..q15")
+    parser.add_argument("--wake-reads", type=int, default=0, metavar="COUNT",
+                        help="count the first COUNT reads apart, as wake_write_bits")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
+        if args.wake_reads < 0:
+            raise DataError(f"--wake-reads must not be negative, got {args.wake_reads}")
         vdd = supply(args.vdd)
-        figures, wrong = check(args.file, vdd)
+        figures, wrong = check(args.file, vdd, args.wake_reads)
         report(figures)
         for line in wrong:
             print(line, file=sys.stderr)

@@ -1,4 +1,4 @@
-"""Wake-up time from SLEEP falling to the last Q bit settling at its expected level."""
+"""Wake-up time from SLEEP's last fall to the last Q bit settling at its expected level."""
 
 import argparse
 import sys
@@ -26,10 +26,14 @@ def settle_times(path, expect, vdd):
     time = waves.scale
     middle = vdd / 2
 
-    falls = crossings(time, waves["sleep"], middle, "fall")
+    # A request raised again after a fall is no wake-up, so only the fall that stays low counts
+    sleep = waves["sleep"]
+    falls = crossings(time, sleep, middle, "fall")
     if not falls.size:
         raise DataError(f"{path}: sleep never falls")
-    release = falls[0]
+    if sleep[-1] >= middle:
+        raise DataError(f"{path}: sleep is high at the end")
+    release = falls[-1]
 
     outputs = waves.bus("q")
     missing = [f"q{bit}" for bit in range(WIDTH) if bit not in outputs]

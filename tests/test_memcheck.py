@@ -24,6 +24,28 @@ def test_sequence(call, cases):
     ]
 
 
+def test_wake_reads_apart(call, cases):
+    status, figures, err = call(main, cases / "memcheck" / "sequence.dat", "--vdd", 1.0, "--wake-reads", 1)
+    assert status == 0
+    assert figures == {"bits_correct": 31, "bits_read": 48, "reads": 3, "writes": 2,
+                       "wake_write_bits": 16, "wake_write_read": 16}
+    assert len(err.splitlines()) == 2
+
+
+def test_wake_read_wrong(call, cases):
+    status, figures, _ = call(main, cases / "memcheck" / "sequence.dat", "--vdd", 1.0, "--wake-reads", 2)
+    assert status == 0
+    assert figures["wake_write_bits"] == 31 and figures["wake_write_read"] == 32
+    assert figures["bits_correct"] == 16 and figures["reads"] == 2
+
+
+@pytest.mark.parametrize("count, message", [(5, "4 reads, expected at least 5"), (-1, "must not be negative")])
+def test_wake_reads_out_of_range(call, cases, count, message):
+    status, out, err = call(main, cases / "memcheck" / "sequence.dat", "--vdd", 1.0, "--wake-reads", count)
+    assert status != 0 and out == ""
+    assert message in err
+
+
 def test_supply_from_signoff(run, cases, figures):
     result = run("memcheck", cases / "memcheck" / "sequence.dat", env={"SIGNOFF_VDD": "1.0"})
     assert result.returncode == 0

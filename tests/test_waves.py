@@ -58,8 +58,11 @@ def test_sweep_is_not_a_transient(cases):
         load(cases / "butterfly" / "steps" / "read_a.dat", transient=True)
 
 
-def test_falling_sweep_accepted(cases):
-    waves = load(cases / "write" / "known" / "write0.dat", transient=False)
+def test_falling_sweep_accepted(cases, tmp_path):
+    header, *rows = (cases / "write" / "known" / "write0.dat").read_text().splitlines()
+    path = tmp_path / "falling.dat"
+    path.write_text("\n".join([header] + rows[::-1]) + "\n")
+    waves = load(path, transient=False)
     assert waves.scale[0] > waves.scale[-1]
 
 

@@ -4,95 +4,158 @@ import pytest
 
 from smiora.writetrip import main
 
-# Case flip points at VDD = 1.2 V (WWL at 0.95 VDD = 1.14 V)
-#   known:          write 0 flips at WBL = 0.23 V, write 1 at WWL = 0.98 V
-#   write0_smaller: 0.12 V and 0.90 V
-#   late:           0.23 V and 1.20 V, above the wordline level
+# Case flip points and delivered WWL
+#   known:          write 0 flips at WWL = 0.55 V, write 1 at 0.98 V, plateau at 1.30 V
+#   write0_smaller: 1.10 V and 0.90 V, plateau at 1.30 V
+#   late:           0.55 V and 1.20 V, plateau at 1.16 V, below the write-1 flip
+#   sag:            0.55 V and 0.98 V, overshoot to 1.38 V, dip to 1.27 V, fall from 1.29 V
+#   no_flip:        write 0 would flip at 1.6 V, past the end of the sweep
 
 
-@pytest.mark.parametrize("case, write0, write1, worst", [
-    ("known", 230.0, 160.0, 160.0),
-    ("write0_smaller", 120.0, 240.0, 120.0),
-    ("late", 230.0, -60.0, -60.0),
+@pytest.mark.parametrize("case, write0, write1, worst, wordline", [
+    ("known", 750.0, 320.0, 320.0, 1300.0),
+    ("write0_smaller", 200.0, 400.0, 200.0, 1300.0),
+    ("late", 610.0, -40.0, -40.0, 1160.0),
+    ("sag", 720.0, 290.0, 290.0, 1270.0),
 ])
-def test_known_flip_points(call, cases, case, write0, write1, worst):
-    status, figures, _ = call(main, cases / "write" / case, "--vdd", 1.2)
+def test_known_margins(call, cases, case, write0, write1, worst, wordline):
+    status, figures, _ = call(main, cases / "write" / case)
     assert status == 0
     assert figures["wm0_mv"] == pytest.approx(write0, abs=0.01)
     assert figures["wm1_mv"] == pytest.approx(write1, abs=0.01)
     assert figures["wm_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["wwl_delivered_mv"] == pytest.approx(wordline, abs=0.01)
 
 
-def test_supply_from_signoff(run, cases, figures):
-    # At 1.08 V the wordline sits at 1.026 V, so write 1 keeps 46 mV
-    result = run("writetrip", cases / "write" / "known", env={"SIGNOFF_VDD": "1.08"})
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert values["wm0_mv"] == pytest.approx(230.0, abs=0.01)
-    assert values["wm1_mv"] == pytest.approx(46.0, abs=0.01)
-    assert values["wm_mv"] == pytest.approx(46.0, abs=0.01)
-
-
-def test_no_supply(run, cases):
+def test_output_as_a_bench_reads_it(run, cases):
     result = run("writetrip", cases / "write" / "known")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "wm0_mv = 750", "wm1_mv = 320", "wm_mv = 320", "wwl_delivered_mv = 1300"]
+
+
+def test_supply_option_is_gone(run, cases):
+    result = run("writetrip", cases / "write" / "known", "--vdd", 1.2)
     assert result.returncode != 0 and result.stdout == ""
-    assert "give --vdd or set SIGNOFF_VDD" in result.stderr
+    assert "--vdd" in result.stderr
+
+
+def copy_case(cases, tmp_path, name="known"):
+    folder = tmp_path / name
+    shutil.copytree(cases / "write" / name, folder)
+    return folder
+
+
+def boost_folder(cases, tmp_path, rows):
+    folder = copy_case(cases, tmp_path)
+    lines = ["time v(wwl)"] + [f"{time * 1e-9:g} {level:g}" for time, level in rows]
+    (folder / "boost.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def refused(call, folder):
+    status, out, err = call(main, folder)
+    assert status != 0 and out == ""
+    assert len(err.splitlines()) == 1
+    return err
 
 
 def test_no_flip_names_the_sweep(call, cases):
-    status, out, err = call(main, cases / "write" / "no_flip", "--vdd", 1.2)
-    assert status != 0 and out == ""
-    assert "write0.dat: the cell never flips" in err
+    assert "write0.dat: the cell never flips" in refused(call, cases / "write" / "no_flip")
 
 
-def test_swapped_files_rejected(call, cases, tmp_path):
-    folder = tmp_path / "swapped"
-    folder.mkdir()
-    shutil.copy(cases / "write" / "known" / "write0.dat", folder / "write1.dat")
-    shutil.copy(cases / "write" / "known" / "write1.dat", folder / "write0.dat")
-    status, out, err = call(main, folder, "--vdd", 1.2)
-    assert status != 0 and out == ""
-    assert "write0.dat: sweep 'v-sweep' should fall" in err
+def test_swapped_sweeps(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    (folder / "write0.dat").rename(folder / "spare.dat")
+    (folder / "write1.dat").rename(folder / "write0.dat")
+    (folder / "spare.dat").rename(folder / "write1.dat")
+    assert "write0.dat: cell does not start with Q high" in refused(call, folder)
+
+
+def test_sweep_in_place_of_the_boost(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    shutil.copy(folder / "write1.dat", folder / "boost.dat")
+    assert "boost.dat: scale is 'v-sweep', expected time" in refused(call, folder)
 
 
 def test_wrong_start_state(call, cases, tmp_path):
-    folder = tmp_path / "inverted"
-    shutil.copytree(cases / "write" / "known", folder)
+    folder = copy_case(cases, tmp_path)
     path = folder / "write1.dat"
     lines = path.read_text().splitlines()
     lines[0] = "v-sweep v(xcell.qb) v(xcell.q)"
     path.write_text("\n".join(lines) + "\n")
-    status, out, err = call(main, folder, "--vdd", 1.2)
-    assert status != 0 and out == ""
-    assert "write1.dat: cell does not start with Q low" in err
+    assert "write1.dat: cell does not start with Q low" in refused(call, folder)
 
 
-def test_missing_sweep(call, cases, tmp_path):
-    folder = tmp_path / "partial"
-    shutil.copytree(cases / "write" / "known", folder)
-    (folder / "write1.dat").unlink()
-    status, out, err = call(main, folder, "--vdd", 1.2)
-    assert status != 0 and out == ""
-    assert "write1.dat: no such file" in err
+def test_falling_sweep(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    path = folder / "write1.dat"
+    header, *rows = path.read_text().splitlines()
+    path.write_text("\n".join([header] + rows[::-1]) + "\n")
+    assert "write1.dat: sweep 'v-sweep' should rise" in refused(call, folder)
 
 
-def test_missing_qb(call, cases, tmp_path):
-    folder = tmp_path / "no_qb"
-    shutil.copytree(cases / "write" / "known", folder)
-    path = folder / "write0.dat"
-    path.write_text(path.read_text().replace("v(xcell.qb)", "v(xcell.qbar)"))
-    status, out, err = call(main, folder, "--vdd", 1.2)
-    assert status != 0 and out == ""
-    assert "write0.dat: no vector 'qb'" in err
+@pytest.mark.parametrize("rows, reason", [
+    ([(0, 1.3), (1, 1.3), (2, 1.3)], "WWL is flat"),
+    ([(0, 0), (1, 1.3), (2, 1.2), (3, 1.18)], "WWL never falls below 90 % of its peak"),
+    ([(0, 1.3), (1, 1.3), (2, 0)], "WWL starts on its plateau"),
+    ([(0, 0), (1, -0.1), (2, 0)], "WWL never rises above 0 V"),
+])
+def test_boost_without_a_pulse(call, cases, tmp_path, rows, reason):
+    assert f"boost.dat: {reason}" in refused(call, boost_folder(cases, tmp_path, rows))
 
 
-def test_garbled_sweep(call, cases, tmp_path):
-    folder = tmp_path / "garbled"
-    shutil.copytree(cases / "write" / "known", folder)
-    path = folder / "write0.dat"
+@pytest.mark.parametrize("name", ["write0.dat", "write1.dat", "boost.dat"])
+def test_missing_file(call, cases, tmp_path, name):
+    folder = copy_case(cases, tmp_path)
+    (folder / name).unlink()
+    assert f"{name}: no such file" in refused(call, folder)
+
+
+def test_missing_folder(call, tmp_path):
+    assert "absent: no such folder" in refused(call, tmp_path / "absent")
+
+
+@pytest.mark.parametrize("name, old, new, reason", [
+    ("write0.dat", "v(xcell.qb)", "v(xcell.qbar)", "write0.dat: no vector 'qb'"),
+    ("boost.dat", "v(wwl)", "v(rwl)", "boost.dat: no vector 'wwl'"),
+])
+def test_missing_column(call, cases, tmp_path, name, old, new, reason):
+    folder = copy_case(cases, tmp_path)
+    path = folder / name
+    path.write_text(path.read_text().replace(old, new))
+    assert reason in refused(call, folder)
+
+
+@pytest.mark.parametrize("name, line, edit, reason", [
+    ("write0.dat", 10, lambda text: text + " 0.5", "line 11: 4 fields, expected 3"),
+    ("write1.dat", 5, lambda text: text.replace("1.2", "nan"), "line 6: value is not finite"),
+    ("boost.dat", 4, lambda text: text.replace("1.2", "1.2V"), "line 5: '1.2V' is not a number"),
+])
+def test_garbled_table(call, cases, tmp_path, name, line, edit, reason):
+    folder = copy_case(cases, tmp_path)
+    path = folder / name
     lines = path.read_text().splitlines()
-    lines[10] += " 0.5"
+    lines[line] = edit(lines[line])
     path.write_text("\n".join(lines) + "\n")
-    status, out, err = call(main, folder, "--vdd", 1.2)
-    assert status != 0 and out == ""
-    assert "write0.dat: line 11: 4 fields, expected 3" in err
+    assert f"{name}: {reason}" in refused(call, folder)
+
+
+def test_empty_boost(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    (folder / "boost.dat").write_text("")
+    assert "boost.dat: empty file" in refused(call, folder)
+
+
+def test_falling_edge_samples_are_not_plateau(call, cases, tmp_path):
+    # A simulator samples the falling edge densely: 1.30 V down to 0 V in 0.1 ns, every 5 ps.
+    edge = [(4.0 + 0.005 * step, 1.3 * (1 - step / 20)) for step in range(21)]
+    rows = [(0, 0), (1, 1.0), (1.5, 1.3), (3.9, 1.3)] + edge + [(5, 0)]
+    status, figures, _ = call(main, boost_folder(cases, tmp_path, rows))
+    assert status == 0
+    assert figures["wwl_delivered_mv"] == pytest.approx(1300.0, abs=0.01)
+
+
+def test_pulse_without_plateau(call, cases, tmp_path):
+    rows = [(0, 0), (1, 1.3), (1.05, 0.5), (2, 0)]
+    assert "boost.dat: WWL falls within 0.1 ns of its peak" in refused(call, boost_folder(cases, tmp_path, rows))

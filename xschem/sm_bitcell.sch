@@ -15,32 +15,33 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=L1 w=0.15u l=0.5u ng=1 m=1 model
 C {lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=VDDCELL}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=VDDCELL}
 T {long channel cuts the off current and weakens the pull-up that A2 fights when writing 0} 60 -220 0 0 0.2 0.2 {}
+T {L1 and L2 sit in the row's own n-well on VDDCELL, so they lose no threshold to body bias while the row is drooped} 60 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=D1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l5 sig_type=std_logic lab=Q}
 C {lab_pin.sym} -20 -50 0 0 {name=l6 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 20 -20 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -50 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {narrow so that A2 lifts Q well above the D2 threshold while VDDCELL is collapsed} 60 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=L2 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum size: the weakest D1 lets A2 lift Q highest} 60 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=L2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 sig_type=std_logic lab=VDDCELL}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 420 -170 0 0 {name=l11 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {long channel cuts the off current and lowers the QB trip point for writing 1} 460 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=VDDCELL}
+T {twice L1: a write of 0 lifts QB through L2 alone with the row drooped to about 0.55 V, and the wider L2 tips the latch to QB high if the restore finds Q and QB close} 460 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -50 0 0 {name=D2 w=0.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -80 0 0 {name=l13 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 380 -50 0 0 {name=l14 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 420 -20 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -50 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {0.2 um has the lowest NMOS off current} 460 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=A2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.2 um has the lowest NMOS off current at minimum length; a longer channel would drain QB faster but leak twice as much} 460 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=A2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l17 sig_type=std_logic lab=WBL}
 C {lab_pin.sym} -20 150 0 0 {name=l18 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 20 180 0 0 {name=l19 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 150 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {twice D1: Q must reach about 0.5 V through A2 before the row supply returns} 60 130 0 0 0.2 0.2 {}
+T {A2 follows the boosted WWL: the wider it is, the higher Q rises against D1 and the sooner D2 drains QB at SS -20 C} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=E1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l22 sig_type=std_logic lab=RWL}
@@ -65,11 +66,3 @@ C {lab_pin.sym} 780 250 0 0 {name=l34 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 820 280 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 250 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {read stack, same as E2} 860 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 150 0 0 {name=CQ model=cparasitic C=0.15f spiceprefix=X}
-C {lab_pin.sym} 400 120 0 0 {name=l37 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 400 180 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {Q wire estimate} 460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=CQB model=cparasitic C=0.15f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 0 {name=l39 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 400 330 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {QB wire estimate} 460 290 0 0 0.2 0.2 {}

@@ -110,25 +110,39 @@ def butterflies(root):
 
 # Write trip
 
-def write_sweep(path, sweep, flip, falling):
-    """Q and QB around a flip at the given sweep value, mirrored so that q - qb = 0 there."""
-    toward = (flip - sweep) if falling else (sweep - flip)
-    q = VDD / 2 * (1 - np.tanh(toward / 0.01)) if falling else VDD / 2 * (1 + np.tanh(toward / 0.01))
+def write_sweep(path, flip, starts_high):
+    """WWL rising from 0 V with Q and QB mirrored about a flip at the given level, so q - qb = 0 there."""
+    sweep = np.round(np.arange(0, 1.3 + 1e-9, 0.02), 6)
+    toward = (flip - sweep) if starts_high else (sweep - flip)
+    q = VDD / 2 * (1 + np.tanh(toward / 0.01))
     write(path, ["v-sweep", "v(xcell.q)", "v(xcell.qb)"], [sweep, q, VDD - q])
 
 
-def write_pair(folder, flip0, flip1):
-    wordline = round(0.95 * VDD, 6)
-    write_sweep(folder / "write0.dat", np.round(np.arange(wordline, -0.1 - 1e-9, -0.02), 6), flip0, True)
-    write_sweep(folder / "write1.dat", np.round(np.arange(0, 1.3 + 1e-9, 0.02), 6), flip1, False)
+def boost_pulse(path, plateau):
+    """WWL driven to VDD at 1 ns, boosted at 1.5 ns along the given (time, level) plateau, falling at 5 ns."""
+    knots = [(0.0, 0.0), (1 * NS, 0.0), (1.1 * NS, VDD), (1.5 * NS, VDD), *plateau, (5.1 * NS, 0.0)]
+    transient(path, {"v(wwl)": knots}, 6 * NS)
+
+
+FLAT = [(1.6 * NS, 1.3), (5 * NS, 1.3)]
+
+
+def write_set(folder, flip0, flip1, plateau=FLAT):
+    write_sweep(folder / "write0.dat", flip0, True)
+    write_sweep(folder / "write1.dat", flip1, False)
+    boost_pulse(folder / "boost.dat", plateau)
 
 
 def write_cases(root):
     base = root / "write"
-    write_pair(base / "known", 0.23, 0.98)
-    write_pair(base / "write0_smaller", 0.12, 0.90)
-    write_pair(base / "late", 0.23, 1.2)
-    write_pair(base / "no_flip", -0.5, 0.98)
+    write_set(base / "known", 0.55, 0.98)
+    write_set(base / "write0_smaller", 1.10, 0.90)
+    write_set(base / "late", 0.55, 1.2, [(1.6 * NS, 1.16), (5 * NS, 1.16)])
+    write_set(base / "no_flip", 1.6, 0.98)
+
+    # Overshoot to 1.38 V, a dip to 1.27 V in mid-plateau and a partial recovery before the fall
+    sag = [(1.6 * NS, 1.38), (1.8 * NS, 1.32), (3 * NS, 1.27), (4.9 * NS, 1.29), (5 * NS, 1.29)]
+    write_set(base / "sag", 0.55, 0.98, sag)
 
 
 # Access
@@ -223,17 +237,16 @@ def memory_cases(root):
 WAKE_WORD = 0xA5A5
 
 
-def wake_trace(path, changes):
-    """Q is low while asleep except q8. Bits named in changes move as given, other set bits rise at 32 ns."""
-    stop = 40 * NS
-    signals = {"v(sleep)": signal(1, [(20 * NS, 0)])}
+def wake_trace(path, changes, sleep=((20 * NS, 0),), settle=32 * NS, stop=40 * NS):
+    """Q is low while asleep except q8. Bits named in changes move as given, other set bits rise at settle."""
+    signals = {"v(sleep)": signal(1, list(sleep))}
     for bit in range(16):
         if bit in changes:
             knots = signal(0, changes[bit])
         elif bit == 8:
             knots = signal(1, [])
         elif WAKE_WORD >> bit & 1:
-            knots = signal(0, [(32 * NS, 1)])
+            knots = signal(0, [(settle, 1)])
         else:
             knots = signal(0, [])
         signals[f"v(xdut.q{bit})"] = knots
@@ -246,6 +259,18 @@ def wake_cases(root):
     # q15 is right at 31.5 ns, drops again and settles last
     bounce = {15: [(31.5 * NS, 1), (32.5 * NS, 0), (34 * NS, 1)]}
     wake_trace(root / "wake" / "late_bit15.dat", {**common, **bounce})
+
+    # q2 reaches 1 first of all bits at 29 ns, drops and settles last at 35.5 ns
+    early = {2: [(29 * NS, 1), (30.5 * NS, 0), (35.5 * NS, 1)]}
+    wake_trace(root / "wake" / "slow_first.dat", {**common, **early})
+    # q14 should stay 0 but moves only after every other bit has settled, last at 36.2 ns
+    late = {14: [(34 * NS, 1), (35 * NS, 0), (35.6 * NS, 1), (36.2 * NS, 0)]}
+    wake_trace(root / "wake" / "slow_last.dat", {**common, **late})
+
+    # SLEEP is raised again at 24 ns and falls for good at 30 ns, q1 answers the first fall
+    shifted = {0: [(41 * NS, 1)], 1: [(22 * NS, 1), (23 * NS, 0)], 2: [(43.4 * NS, 1)]}
+    wake_trace(root / "wake" / "two_falls.dat", shifted, sleep=((20 * NS, 0), (24 * NS, 1), (30 * NS, 0)),
+               settle=42 * NS, stop=50 * NS)
 
 
 # Hazards

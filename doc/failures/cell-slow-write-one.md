@@ -1,6 +1,6 @@
 # Writing 1 is too slow at SS and SF -20 C
 
-This failure is open.
+This failure is fixed by the boosted write wordline, the n-well of L1 and L2 on VDDCELL and a droop held while WWL is high (see the last section).
 
 ## What failed
 
@@ -30,3 +30,7 @@ Scratch transients of one cell with the supply and WWL from ideal sources (colla
 ## Why the slow NMOS corners still fail
 
 Q can rise no further than WWL minus A2's threshold with its source at Q. With WWL at 1.03 V and a slow NMOS that ceiling is 0.33 to 0.42 V in the runs above, while QB can drain through L2 only to about 0.53 to 0.66 V, one body-biased PMOS threshold above Q. When the supply returns, L2 sees the lower gate voltage and pulls QB back up. Neither the ratio of A2 to D1 nor a stronger L1 changed this (a 1 um L1 broke the write of 0 at SF). The ceiling is set by WWL, so the remaining fix is a write wordline boosted above VDDP during the write, which the thesis also names as a write assist (section 4.3.2). The function row at SS and SF stays on the list of open items until then.
+
+## Third design: boost, cell well and held droop
+
+The n-well of L1 and L2 moved onto the row's VDDCELL, the row assist now holds VDDCELL at a droop level (about 0.55 V at SS -20 C) for as long as WAS or WWL is high, and the selected WWL is boosted above VDDP by sm_wwlboost. A2 is 0.5 um and L2 0.3 um. The write is decided in that held state, so it no longer depends on the moment the supply returns. The row-slice deck (wtran) flips every mismatch sample before WWL falls at SS -20 C, SS 100 C and SF -20 C; the figures are in the README. doc/attempts/write_margin.md has the margin.

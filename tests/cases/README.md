@@ -5,10 +5,10 @@ The waveform and curve tables here are synthetic, in the format that ngspice's `
 | Folder | Contents |
 |---|---|
 | butterfly | Ramp, near-step and tanh inverter pairs with known squares, unequal lobes both ways and a monostable pair |
-| write | Write-trip sweeps with flips at known sweep values, one of them past the wordline level, and one that never flips |
+| write | Rising WWL sweeps of writing 0 and 1 with flips at known levels, each beside a boosted WWL pulse. The worst side is write 1 in one case and write 0 in another, one flip lies above the delivered WWL, one plateau overshoots and dips, and one sweep never flips |
 | access | A clean read, the worst bit in both orders, a glitching Q, an inverted clock and a clock that falls first |
 | memcheck | Writes and reads with one wrong bit, a write refused by READY and a read of an unwritten word |
-| wake | Release from power-down with bits settling at known times |
+| wake | Release from power-down with bits settling at known times, a bit that bounces at a low and at a high bit number, and a SLEEP that is raised again before it falls for good |
 | hazards_* | Runs of the hazards bench: wordline glitches of known height in both orders, weak wordlines, a drooping RBL, and Q moving outside a read |
 | seq_cells.spice, seq_netlist.json | Two made-up cells and a small netlist for the sequencer's SPICE converter |
 | bad | Empty, header-only, one-row, short-row, garbled, unlabelled, reversed, non-finite and ambiguous tables |

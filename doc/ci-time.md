@@ -1,0 +1,48 @@
+# CPU time of the sign-off
+
+CI must land on a 2-core machine inside a 120-minute stop, so the benches are held to 180 CPU-minutes in sum and 20 minutes for any one run, from ngspice's rusage. The whole-macro benches take most of it, and the function bench most of those.
+
+## Where the function run's time goes
+
+The runs below are of the function deck of the first landing's netlist (before the boosted write and the drawn array), cut to its first 250 ns at ss, each run alone on one core in plain ngspice with `rusage all`.
+
+| Quantity | Value |
+|---|---|
+| Accepted timepoints | 3394 (13.6 a nanosecond, about one every 74 ps) |
+| Rejected timepoints | 0 |
+| Newton iterations | 19541 (5.8 a timepoint) |
+| CPU time | 722 s, of which device evaluation (load) is over 90 % |
+| Operating point with the .ic states | 58 s of a 60 ns run; 7 s with `uic` |
+
+So a cycle of the whole macro costs about 29 CPU-seconds at ss, and the function bench (about 87 cycles) about 42 CPU-minutes, twice the 20-minute cap. The timepoints are set by the edges, not by the 0.1 ns maximum step, and the iterations by the latches resolving at every edge.
+
+## Levers tried
+
+Each variant changed one line of the same 250 ns run. The shift is the largest change in the 50 % crossing time of any saved node (wordlines, Q, the cells' Q) against the base run, from a waveform comparison of the two runs.
+
+| Variant | CPU s | Timepoints | Iterations | Largest crossing shift |
+|---|---|---|---|---|
+| base: reltol 1e-3, trapezoidal, step 0.1 ns | 722 | 3394 | 19541 | |
+| itl4 = 40 | 706 | 3394 | 19541 | not compared |
+| largest step 0.2 ns | 695 | 2759 | 18996 | 221 ps |
+| chgtol = 1e-13 | 511 | 2981 | 16303 | 122 ps |
+| reltol 2e-3 | 519 | 3078 | 16729 | 70 ps |
+| trtol = 20 | 506 | 3005 | 16164 | 66 ps |
+| trtol = 20, reltol 2e-3 | 529 | 2981 | 16277 | not compared |
+| trtol = 20, abstol 1e-10, vntol 1e-4 | 556 | 3005 | 15377 | not compared |
+| trtol = 20, largest step 0.2 ns | 483 | 1989 | 14748 | 521 ps |
+
+On a 77 ns wake-up write at ss (first landing's netlist), Gear integration took 13 % more CPU than trapezoidal (215 s against 190 s), and a largest step of 0.5 ns cut the timepoints from 978 to 256 and the CPU time from 176 s to 122 s, at 19.5 iterations a point against 4.4. Its waveforms were not compared.
+
+No option was adopted. The cheaper variants move wordline and cell edges by 66 ps or more, and none was checked against the function, access and wake figures at ss, which is the condition for keeping one. Solver options are worth about 30 % at best here, so they would not close the budget alone.
+
+## What changed
+
+- The wake-up write (an all-ones word at the first accepting edge after release from a discharged VDDP) rides on the function bench, which already starts from a discharged VDDP, and its bench went.
+- CLK is a pulse source, two in series where the function bench stops it.
+- The function bench stops CLK for one cycle instead of three during power-down, and every whole-macro bench ends one cycle after its last access instead of carrying an idle edge.
+- The settled power-down run is a record outside CI (doc/records.md).
+
+## The budget now
+
+The CI run's CPU time of every bench is in the README. The whole-macro benches still exceed the budget (the function bench alone runs about 40 CPU-minutes a corner), so the budget is an open item in signoff/pending. The next levers are fewer simulated cycles of the whole macro (a function bench that writes and reads a checkerboard through fewer words per corner is not allowed by its row, which counts 768 bits), the 58 s operating point with the .ic states, and a solver option checked against the figures at ss.

@@ -1,0 +1,93 @@
+# Array core layout
+
+The array core sm_array is drawn by a Magic script, scripts/draw_array.tcl, which `make layout` (part of `make all`) runs in batch mode with the kit's tech file. It paints four small cells by hand and tiles them into sm_array, which Magic writes as build/layout/sm_array.gds. There is no router and no generator library, every rectangle is in the script.
+
+| Cell | Size (um) | Contents |
+|---|---|---|
+| sm_bitcell | 2.64 x 4.60 | The 9T cell, nine transistors at the schematic's sizes |
+| sm_tap | 1.40 x 4.60 | VDDCELL well tie of one row, VDD and VSS straps on Metal3 |
+| sm_precharge | 2.64 x 5.05 | Precharge, keeper and their NOR2 for one column |
+| sm_pretap | 1.40 x 5.05 | Precharge-row part of a tap column |
+
+sm_array holds 16 rows of 16 bit cells, tap columns at both ends and between columns 7 and 8, and the precharge row below row 0. It measures 46.44 um by 79.06 um (3672 um2), the half well above the last row included. Odd rows are flipped, so each pair of rows shares its VDD rail and E1 well, and neighbouring pairs share the latch VSS rail.
+
+![Lower left corner: precharge row, tap column and two rows of two cells](plots/sm_array_corner.png)
+
+The picture is made by doc/plots/plot_array.py (`make layout-plot`).
+
+## Bit cell
+
+The cell is built from four bands along the row. The rows of the table are in the order of an even row, from its bottom edge.
+
+| Band | y (um) | Contents |
+|---|---|---|
+| A | 0 to 0.80 | VDD n-well, shared with the flipped row below: E1, a well tie, the VDD rail on Metal1 along the row edge |
+| B | 0.80 to 2.60 | Read stack E4, E3 and E2 in one Activ strip, a substrate tie under the VSS rail on Metal1, the RWL contact |
+| C | 2.60 to 3.52 | The row's VDDCELL n-well with L1 and L2 |
+| D | 3.52 to 4.60 | Latch NMOS A2, D1 and D2, the latch VSS rail on Metal1 along the row edge |
+
+The row pitch is set by the wells. The VDD well of E1 and the VDDCELL well of L1 and L2 are on different supplies, so they must be 1.8 um apart (NW.b1). Band B is exactly that wide, and the VDDCELL wells of two neighbouring rows are 1.96 um apart across band D. Band C is the narrowest well that holds the 0.3 um L2 with 0.31 um of well around it. Band D holds A2, whose 0.5 um channel runs across the band. It starts 0.31 um from the VDDCELL well, and A2's gate must end 0.18 um past the channel and 0.18 um from the flipped row's gate end, which makes the band 1.08 um tall.
+
+The pitch grew from 4.50 um to 4.60 um when A2 went from 0.4 um to 0.5 um, because no other band has room to give. Band A is held by the 0.18 um Metal1 space between the VDD rail and the pad of E1's drain contact, band B by NW.b1 and band C by L2. A2 would fit the old height only with its gate along the row and its WBL contact shared with the flipped row on the band D edge. That edge carries the latch VSS rail, so the rail would have to move to another layer.
+
+The QB gate runs as one poly line from E4 through L1 to D1, and the Q gate from L2 to D2. The RWL poly runs from E1 up through E3, with a bridge under the read strip to E2. Q reaches its gate line through a Metal1 track between the PMOS and NMOS strips, and QB reaches its own below the PMOS strip, so the two wires never cross.
+
+| Layer | Runs | Nets |
+|---|---|---|
+| Metal1 | along rows | VDD, VSS (two rails a row), local wiring |
+| Metal2 | along rows | WWL, RWL |
+| Metal3 | along columns | WBL, RBL; VDD and VSS straps in the tap columns |
+| Metal4 | along rows | VDDCELL |
+
+VDDCELL sits on Metal4 because on Metal2, 0.23 um from WWL along the whole row, it gave each WWL 10 fF of coupling to the collapsing supply (doc/failures/layout-wwl-vddcell-coupling.md). WBL is on the middle of its column's free Metal3 track, 0.81 um from the next RBL.
+
+## Ties
+
+Every bit cell has a substrate tie in band B and a VDD well tie in band A. The VDDCELL well of a row is tied in each tap column, so no PMOS lies more than four columns (11.5 um) from its tie. The precharge PMOS share row 0's VDD well and its ties, and the precharge row has a substrate tie along its bottom edge under the VSS rail.
+
+The latch NMOS in band D are at most 2.4 um from the ties of band B, across the VDDCELL well. The kit's KLayout deck and our own script measure LU.b as a straight distance and pass. Magic's LU.b check grows each tie through p-well only, and flags band D because the VDDCELL wells of two rows close it off; see doc/failures/layout-latch-strip-ties.md.
+
+## Ports
+
+Every port is labelled in sm_array on a 0.2 um square of its own metal, in the order of the .subckt line in spice/sm_array.spice.
+
+| Port | Layer | Labelled at |
+|---|---|---|
+| WWL0 to WWL15, RWL0 to RWL15 | Metal2 | left edge, on the left tap column |
+| VDDCELL0 to VDDCELL15 | Metal4 | left edge, on the left tap column |
+| WBL0 to WBL15 | Metal3 | top edge |
+| RBL0 to RBL15, SO0 to SO15 | Metal3 | bottom edge, below the precharge row |
+| PCREQ, ISO | Metal2 | left edge of the precharge row |
+| VDD, VSS | Metal3 | bottom of the left tap column's straps |
+
+The straps of all three tap columns join every VDD and VSS rail, so one label each is enough. VDD also feeds the precharge row and the E1 wells.
+
+## Extracted wiring
+
+The numbers below are the wiring capacitance of each line in Magic's extraction (parasitics "c", from `signoff extract`), coupling included. The array's netlist carries no line loads of its own, so this is what the drawn lines add. Device capacitances are not included, because they come with the transistors.
+
+| Line | Wiring (fF) | Largest parts (fF) |
+|---|---|---|
+| RBL | 13.8 (16.1 to 16.2 beside a tap column) | WBL 5.6 (3.7 of it the next column's), RWL 1.8, a VDD strap 6.8 beside a tap column |
+| WBL | 13.6 (15.0 in columns 0 and 8) | RBL 5.6, WWL 3.0, a VSS strap 7.1 in columns 0 and 8 |
+| RWL | 12.4 to 12.8 | VDD 3.3, VSS 2.8 |
+| WWL | 13.7 | VDDCELL 3.3, WBL 3.0 |
+| VDDCELL | 17.1 to 17.3 | Q and QB of the row 7.1, WWL 3.3 |
+| Q, QB | 0.80 to 0.81, 0.97 to 1.01 | VSS, VDDCELL, each other |
+| PCREQ, ISO | 21.6, 19.2 | each other 10.6 |
+
+## Sign-off
+
+signoff/sm_array.toml is the array's own configuration (kind analog). It runs the kit's KLayout deck, netgen LVS against the schematic, capacitance extraction, the read-to-leakage ratio on the extracted array at ff, and our own kit-rule count. The ratio row reads 18440 (at least 100).
+
+```
+make all
+signoff run signoff/sm_array.toml
+signoff extract signoff/sm_array.toml sm_array
+```
+
+LVS compares the layout with the committed spice/sm_array.spice and the xschem netlists of sm_bitcell and sm_precharge, and matches 2400 devices and 100 ports uniquely, every size included.
+
+scripts/kitrules.py counts the violations of two kit rules in the GDS: N+ Activ outside an n-well farther than 20 um from every substrate tie (LU.b, where every part of the area counts), and lines closer than the wide-metal space beside Metal1 to Metal5 and TopMetal2 lines. It runs after the ratio deck as that bench's post, because it measures the GDS rather than the netlist, and its total is the row kit_rules (at most 0). Its tests in tests/test_kitrules.py draw a violating layout and a clean twin for every rule and metal class.
+
+The planted fault tests/faults/vss_rail_shifted.patch moves the VSS rail of band B 0.30 um up in a copy of the script, and the kit deck reports it as M1.b.
