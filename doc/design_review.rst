@@ -108,3 +108,43 @@ Second review
      - medium
      - Before the fix, the lowest VDDP under a write wordline was 0.945 VDD at tt, where the input latches reopened under the wordline. They now reopen after CLKW falls (doc/failures/macro-falling-edge-race.md).
      - wakewrite bench at every corner: an all-ones write at the first edge after release from a discharged VDDP, with rows for the lowest VDDP over VDD and the bits read back. signoff run: at least 0.966 VDD at every corner; the word read back at tt, ff and fs, not at ss and sf (B1).
+
+Review of the revised write path and the CI budget
+--------------------------------------------------
+
+The write path and the CI budget were revised after the first landing and reviewed again (R1 to R5). "wtran", "wstress" and "wm" are the benches of those names in signoff/smiora.toml; "R2 study" is the run described under R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The boost that SS needs is more than FF allows.
+     - high
+     - The n-well of L1 and L2 is the row's VDDCELL, the droop is held while WAS or WWL is high, A2 is 0.5 um, and a clamp of three PMOS diodes limits the boosted rail at fast and hot corners, so the boost reaches about 1.55 V at SS 1.08 V -20 C and stays under 1.6 V at FF 1.32 V 100 C.
+     - RESULT_R1
+   * - R2
+     - A wordline write margin taken with VDDCELL restored does not track the write.
+     - high
+     - The margin is taken with the row in its held droop (wm), and the restored state is never the margin's state.
+     - RESULT_R2
+   * - R3
+     - At SS 100 C the restore arrives as WWL falls, and writes of 0 fail.
+     - high
+     - The write is one self-timed pulse of five delay cells from the rising edge. WAS rises one delay cell before WWL and falls one delay cell after it, and the assist also holds the droop while WWL is high, so the restore follows WWL down.
+     - RESULT_R3
+   * - R4
+     - A boosted node's well on the unselected wordline forward-biases the driver.
+     - medium
+     - The WWL decoders (NAND3 and driver) run from the boosted rail VBST with their n-wells on it, so an unselected driver's gate rises with the rail; every other boost device has its well at its highest p+ node, and the cell well's bounded forward bias is the only exception.
+     - RESULT_R4
+   * - R5
+     - The CI budget was already exceeded by the measured run.
+     - medium
+     - The cost of a cycle was measured (doc/ci-time.md), the wake-up write rides on the function bench, CLK is a pulse source and every macro bench ends one cycle after its last access. No solver option was adopted, because none was checked against the figures at ss.
+     - RESULT_R5

@@ -16,13 +16,14 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
  +-------v-----+  +----v------------+         +------v----+  | clamps on WL, WAS, Q,
  | sm_rowdec   |  | sm_wdrv (16)    |   VDD-->| sm_header |  | precharge gate
  | RWL WWL WAS |  |            VDDP |         | + decap   |--> VDDP
- |        VDDP |  +----+------------+         +-----------+
+ | sm_wwlboost |  +----+------------+         +-----------+
+ | (WWL > VDDP)|       |
  +--+---+---+--+       | WBL[15:0]
     |   |   |    +-----v-----------------+
     |   |   +--> | sm_array: 16 x 16 9T  |
     |   WAS      | cells, precharge and  |  VDD
     |   |        | keeper                |
-    | sm_rowassist (16) -> VDDCELL[15:0] |
+    | sm_rowassist (16), droop on WAS or WWL -> VDDCELL[15:0]
     |            +-----+-----------------+
     +-- RWL, WWL       | RBL[15:0]
                  +-----v-----------------+
@@ -76,13 +77,13 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that
 
 An access takes one cycle. While CLK is low the input latches are open, the address predecodes and every RBL is precharged. A read raises RWL at the rising edge, a cell holding 0 discharges its RBL through E2 to E4, and the skewed inverter in sm_sense trips at about 0.65 VDD. The Q latch opens once RWL is up and closes at the falling edge, before the precharge returns. The keeper on each RBL is driven by the sense output, so a column reading 1 stays at VDD.
 
-A write collapses the written row's cell supply (VDDCELL) at the rising edge through its row assist, raises WWL about half a nanosecond later, and restores VDDCELL about 2 ns before the falling edge with WWL still high. With the supply down, QB drains through L2 while Q is still low, A2 then lifts Q, and the latch regenerates from the value that A2 forced when its supply returns. The input latches reopen only after every wordline of the access is down, so WBL and the predecoders never move under a wordline.
+A write is one self-timed pulse that starts at the rising edge. WAS of the written row rises first and its row assist droops VDDCELL to a level that a PMOS diode from VDD and an NMOS diode to ground hold between them, about 0.55 V at SS 1.08 V -20 C and 0.75 V at FF 1.32 V 100 C. One delay cell later WWL rises, and sm_wwlboost lifts it above VDDP by kicking the rail of the WWL drivers through a MIM capacitor (about 1.55 V at SS -20 C). L1 and L2 sit in the row's own n-well on VDDCELL, so QB follows the supply down while Q is still low, and A2 then forces Q against a latch that is running from a little over half a volt. The write is decided in that held state. WWL falls five delay cells after the start, at least 1 ns before the falling edge at SS 1.08 V 100 C, and WAS one delay cell later, so VDDCELL returns only after WWL is down. A clamp of three PMOS diodes keeps the boosted rail under 1.6 V at fast and hot corners, where the lv devices' limits bind. The input latches reopen only after every wordline of the access is down, so WBL and the predecoders never move under a wordline.
 
 Power-down follows the sequencer's handshake. The edge that samples SLEEP high drops READY, ISO rises half a cycle after the next edge and clamps the wordlines, the assist selects and Q, and the edge after that switches the header off and raises ASLEEP. Wake-up is sampled on a falling edge, which releases the header and raises READY. ISO falls at the next rising edge, which also accepts the first access.
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys and the `signoff` command, with the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy, scipy, pytest, matplotlib). `signoff` is the project's sign-off: it runs the benches at the locked corners and holds every figure to the specification.
+The project needs ngspice, xschem, Yosys, Magic, KLayout and the `signoff` command, with the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy, scipy, pytest, matplotlib) and KLayout's Python module, which `$PYTHON_EXE` has. `signoff` is the project's sign-off: it runs the benches at the locked corners and holds every figure to the specification.
 
 ## Set-up and use
 
@@ -101,10 +102,12 @@ In the same CI run, one function run at tt took 2823 s of elapsed time in ngspic
 
 | Path | Contents |
 |---|---|
-| xschem/ | Leaf cells: sm_bitcell, sm_rowassist, sm_precharge, sm_sense, sm_wdrv, sm_wldec, sm_header |
+| xschem/ | Leaf cells: sm_bitcell, sm_rowassist, sm_wwlboost, sm_precharge, sm_sense, sm_wdrv, sm_wldec, sm_header |
 | spice/ | sm_array, sm_rowdec, sm_ctrl and the top level smiora, typed out by scripts/gen_netlists.py |
 | rtl/ | The sequencer sm_seq, synthesised by scripts/synth_seq.tcl and converted to SPICE by scripts/verilog_to_spice.py |
-| benches/ | ngspice decks. The whole-macro decks are typed out by scripts/gen_benches.py |
-| smiora/ | Measurement scripts that the benches call: butterfly, write trip, access time, the reference memory check, wake-up and hazards |
-| signoff/ | The sign-off configuration, the locked limits and the list of open items |
-| doc/ | The design review table, the failure notes and the records of attempts |
+| scripts/draw_array.tcl | The drawn array core sm_array (bit cell, precharge, tap columns), run by Magic with `make layout` |
+| scripts/kitrules.py | Our own count of LU.b and wide-metal spacing violations in the array's GDS |
+| benches/ | ngspice decks. The whole-macro decks are typed out by scripts/gen_benches.py and the row-slice write deck by scripts/gen_slice.py |
+| smiora/ | Measurement scripts that the benches call: butterfly, wordline write margin, access time, the reference memory check, wake-up and hazards |
+| signoff/ | The sign-off configurations of the macro (smiora.toml) and of the drawn array (sm_array.toml), the locked limits and the list of open items |
+| doc/ | The design review table, the array layout (layout.md), the failure notes and the records of attempts |
