@@ -63,11 +63,6 @@ def idle(sleep=0):
     return Access(sleep=sleep)
 
 
-def checkerboard(address, inverse=False):
-    word = 0xAAAA if address % 2 == 0 else 0x5555
-    return word ^ 0xFFFF if inverse else word
-
-
 def seconds(value):
     return f"{value * 1e9:.4f}n"
 
@@ -201,14 +196,13 @@ MEMORY_VECTORS += [f"q{bit}" for bit in range(BITS)]
 
 def vddp_watch():
     """Lowest VDDP over VDD while any WWL is high."""
-    # The unselected wordlines sit a few tens of mV up while VDDP ramps, so their sum would read as
-    # a wordline high; the highest of them is taken with ngspice's two-argument max, nested.
-    highest = "v(xdut.wwl0)"
-    for row in range(1, WORDS):
-        highest = f"max({highest}, v(xdut.wwl{row}))"
+    # The unselected wordlines sit a few tens of mV up while VDDP ramps, so a sum of them would read
+    # as a wordline high; each is compared with VDD / 2 and the comparisons are counted. (A nested
+    # two-argument max of the 16 vectors did not finish in an hour of a function run.)
+    count = " + ".join(f"(v(xdut.wwl{row}) gt 0.5 * v(vdd))" for row in range(WORDS))
     return [
-        f"let wwl_any = {highest}",
-        "let vddp_ratio = v(xdut.vddp) / v(vdd) + 10 * (wwl_any lt (0.5 * v(vdd)))",
+        f"let wwl_count = {count}",
+        "let vddp_ratio = v(xdut.vddp) / v(vdd) + 10 * (wwl_count lt 0.5)",
         "meas tran vddp_min_ratio min vddp_ratio",
     ]
 
@@ -216,26 +210,43 @@ def vddp_watch():
 WAKE_WRITE_ROW = 6
 
 
+def walking_one(row, inverse=False):
+    """A walking one, inverted on odd rows: consecutive rows are complementary in 14 bits,
+    every row is unique, and reading the rows in order alternates most Q bits."""
+    word = (1 << row) ^ (0xFFFF if row % 2 else 0)
+    return word ^ 0xFFFF if inverse else word
+
+
+def hazard_lines(stem):
+    """The wordlines, read bitlines and Q of the run, for smiora.hazards."""
+    wordlines = " ".join(f"v(xdut.{net}{index})" for net in ("rwl", "wwl") for index in range(WORDS))
+    return (f"wrdata {stem}_lines.dat v(clk) v(vdd) v(xdut.iso) " + wordlines + " "
+            + " ".join(f"v(xdut.rbl{bit})" for bit in range(BITS)) + " " + " ".join(f"v(q{bit})" for bit in range(BITS)))
+
+
 def function_bench():
     # Reset, then an all-ones write at the first edge that accepts after release from a
     # discharged VDDP, read back at once; those 16 bits are reported apart from bits_correct.
     edges = [idle(sleep=1), write(WAKE_WRITE_ROW, 0xFFFF), read(WAKE_WRITE_ROW)]
     wake_write = FIRST_EDGE + PERIOD
-    edges += [write(address, checkerboard(address)) for address in range(WORDS)]
-    edges += [read(address) for address in range(WORDS)]
-    edges += [write(address, checkerboard(address, True)) for address in range(WORDS)]
-    # The last read is taken at the edge that samples SLEEP, so Q must hold until the next edge captures it.
-    edges += [read(address) for address in range(WORDS - 1)] + [read(WORDS - 1, sleep=1)]
+    edges += [write(row, walking_one(row)) for row in range(WORDS)]
+    edges += [read(row) for row in range(WORDS)]
+    edges += [write(row, walking_one(row, True)) for row in range(WORDS)]
+    # Power-down entry: the last read is taken at the edge that samples SLEEP (E0), so Q must hold
+    # until the next edge captures it; a write and a read presented at E1 and E2 are refused by READY,
+    # and the reads after wake-up show that they changed nothing.
+    edges += [read(row) for row in range(WORDS - 1)] + [read(WORDS - 1, sleep=1)]
     entry = len(edges) - 1
-    edges += [idle(sleep=1) for _ in range(3)]
+    edges += [write(3, 0x0F0F, sleep=1), read(4, sleep=1), idle(sleep=1)]
     edges += [idle(sleep=0)]
-    edges += [read(address) for address in range(WORDS)]
+    edges += [read(row) for row in range(WORDS)]
     edges += [idle()]
     # CLK stops for one cycle once ASLEEP is up and restarts for the wake-up, as the user may do.
     stopped = (entry + 3, entry + 4)
     asleep_at = FIRST_EDGE + (entry + 3) * PERIOD
-    saves = [f"v({name})" for name in MEMORY_VECTORS] + ["v(asleep)", "v(vdd)", "v(xdut.vddp)"]
-    saves += [f"v(xdut.wwl{row})" for row in range(WORDS)]
+    saves = [f"v({name})" for name in MEMORY_VECTORS] + ["v(asleep)", "v(vdd)", "v(xdut.vddp)", "v(xdut.iso)"]
+    saves += [f"v(xdut.{net}{row})" for net in ("rwl", "wwl") for row in range(WORDS)]
+    saves += [f"v(xdut.rbl{bit})" for bit in range(BITS)]
     control = vddp_watch() + [
         f"meas tran wake_vddp_min_ratio min vddp_ratio from={seconds(wake_write)} to={seconds(wake_write + PERIOD)}",
         f"meas tran asleep_level find v(asleep) at={seconds(asleep_at)}",
@@ -243,33 +254,11 @@ def function_bench():
         "let asleep_ratio = asleep_level / vdd_level",
         "print asleep_ratio",
         "wrdata function.dat " + " ".join(f"v({name})" for name in MEMORY_VECTORS),
+        hazard_lines("function"),
     ]
-    return Bench("function", "Smiora function bench: wake-up write, checkerboard, inverse, power-down and wake-up",
+    return Bench("function", "Smiora function bench: wake-up write, unique rows and their inverse, "
+                 "power-down with refused accesses, and wake-up",
                  edges, reset_edges=1, tail=1e-9, clock_stops=stopped, saves=saves, control=control)
-
-
-def hazards_bench():
-    # Walking one, inverted on odd rows: consecutive rows are complementary in 14 bits,
-    # every row is unique, and reading the rows in order alternates most Q bits.
-    pattern = [(1 << row) ^ (0xFFFF if row % 2 else 0) for row in range(WORDS)]
-    edges = [idle(sleep=1), idle(sleep=0)]
-    edges += [write(row, pattern[row]) for row in range(WORDS)]
-    edges += [read(row) for row in range(WORDS)]
-    # Entry with a read at E0, then a write and a read refused by READY at E1.
-    edges += [read(2, sleep=1), write(3, 0x0F0F, sleep=1), read(4, sleep=1)]
-    edges += [idle(sleep=1), idle(sleep=0)]
-    edges += [read(3), read(4), idle()]
-    saves = [f"v({name})" for name in MEMORY_VECTORS] + ["v(vdd)", "v(xdut.iso)"]
-    saves += [f"v(xdut.{net}{index})" for net in ("rwl", "wwl") for index in range(WORDS)]
-    saves += [f"v(xdut.rbl{bit})" for bit in range(BITS)]
-    wordlines = " ".join(f"v(xdut.{net}{index})" for net in ("rwl", "wwl") for index in range(WORDS))
-    control = [
-        "wrdata hazards.dat " + " ".join(f"v({name})" for name in MEMORY_VECTORS),
-        "wrdata hazards_lines.dat v(clk) v(vdd) v(xdut.iso) " + wordlines + " "
-        + " ".join(f"v(xdut.rbl{bit})" for bit in range(BITS)) + " " + " ".join(f"v(q{bit})" for bit in range(BITS)),
-    ]
-    return Bench("hazards", "Smiora hazards bench: complementary rows, unique rows, alternating reads, refused accesses",
-                 edges, tail=PERIOD + 2e-9, saves=saves, control=control)
 
 
 ACCESS_EDGE = 3
@@ -519,7 +508,7 @@ def ratio_deck():
 
 DECKS = {"pdcur": pdcur_deck, "ratio": ratio_deck, "pdcur_settled": pdcur_settled_deck}
 
-BENCHES = {"function": function_bench, "hazards": hazards_bench, "access": access_bench, "wake": wake_bench,
+BENCHES = {"function": function_bench, "access": access_bench, "wake": wake_bench,
            "power": power_bench, "wake_late": wake_late_bench}
 
 

@@ -1,4 +1,4 @@
-"""Wordline, read bitline and Q hazards of a hazards bench run, replayed against the reference memory."""
+"""Wordline, read bitline and Q hazards of a whole-macro run, replayed against the reference memory."""
 
 import argparse
 import sys
@@ -26,11 +26,11 @@ def span(waves):
     return f"{waves.scale[0] * 1e9:.3f} to {waves.scale[-1] * 1e9:.3f} ns"
 
 
-def measure(folder, vdd):
+def measure(folder, vdd, stem="hazards"):
     """Figures of the run, a line for every fault and the places of the worst wordline and bitline."""
     folder = Path(folder)
-    macro = load(folder / "hazards.dat", transient=True)
-    lines = load(folder / "hazards_lines.dat", transient=True)
+    macro = load(folder / f"{stem}.dat", transient=True)
+    lines = load(folder / f"{stem}_lines.dat", transient=True)
     middle = vdd / 2
 
     # Vectors
@@ -130,12 +130,13 @@ def measure(folder, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="smiora.hazards", description=__doc__)
-    parser.add_argument("folder", help="run folder holding hazards.dat and hazards_lines.dat")
+    parser.add_argument("folder", help="run folder holding STEM.dat and STEM_lines.dat")
+    parser.add_argument("--stem", default="hazards", help="the bench's name, the files' stem (default: hazards)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
         vdd = supply(args.vdd)
-        figures, notes = measure(args.folder, vdd)
+        figures, notes = measure(args.folder, vdd, args.stem)
         report(figures)
         for line in notes:
             print(line, file=sys.stderr)

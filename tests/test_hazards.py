@@ -212,3 +212,22 @@ def test_access_without_falling_edge(call, cases, tmp_path):
     set_column(folder / "hazards.dat", "ready", "1.2")
     set_column(folder / "hazards.dat", "en", "1.2")
     refused(call, folder, "access at 65.000 ns has no falling clk edge")
+
+
+def test_stem_names_the_files(call, cases, tmp_path):
+    # The function bench writes function.dat and function_lines.dat; the figures are the same.
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in ("hazards.dat", "hazards_lines.dat"):
+        shutil.copy(cases / "hazards_clean" / name, folder / name.replace("hazards", "function"))
+    status, figures, err = call(main, folder, "--vdd", 1.2, "--stem", "function")
+    assert status == 0
+    expect(figures)
+
+
+def test_stem_without_its_files(call, cases, tmp_path):
+    # The hazards files are there, but the stem asks for the function bench's, which are not.
+    folder = copy(cases, tmp_path)
+    status, out, err = call(main, folder, "--vdd", 1.2, "--stem", "function")
+    assert status != 0 and out == ""
+    assert "function.dat: no such file" in err
