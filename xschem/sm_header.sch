@@ -30,12 +30,12 @@ C {lab_pin.sym} 380 50 0 0 {name=l14 lab=HB}
 C {lab_pin.sym} 420 80 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 50 0 0 {name=l16 lab=VSS}
 T {driver on VDD: the header gate is about 40 fF and must swing within 0.3 ns of HDR_OFF} 450 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MHDR w=28u l=0.13u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MHDR w=36u l=0.13u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 780 -150 0 0 {name=l18 lab=HG}
 C {lab_pin.sym} 820 -120 0 0 {name=l19 lab=VDDP}
 C {lab_pin.sym} 820 -150 0 0 {name=l20 lab=VDD}
-T {28 um: VDDP within 5 % of VDD when ISO falls half a cycle after release at SS -20 C, with the boost rail and its capacitor on VDDP; about 115 nA off at FF 1.32 V 100 C} 850 -200 0 0 0.2 0.2 {}
+T {36 um: VDDP within 5 % of VDD under every write wordline, where the boost's kick draws its capacitor's charge from VDDP (28 um gave 0.948 VDD at TT and FS), and when ISO falls after release at SS -20 C; about 150 nA off at FF 1.32 V 100 C} 850 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CDEC model=cap_cmim w=55.0e-6 l=55.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 0 {name=l21 lab=VDDP}
 C {lab_pin.sym} 1200 -70 0 0 {name=l22 lab=VSS}

@@ -1,6 +1,6 @@
 # Smiora
 
-Smiora is a 256-bit SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits. It is a scratchpad for an accelerator core that sleeps most of the time, so it reads in about 1.3 ns at the typical corner with a 100 MHz clock, keeps its data in a power-down that switches its periphery off, and wakes within two clock cycles.
+Smiora is a 256-bit SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits. It is a scratchpad for an accelerator core that sleeps most of the time, so it reads in <<ACC20>> ns at SS 1.08 V -20 C with a 100 MHz clock (the CI run under Results), keeps its data in a power-down that switches its periphery off, and wakes within two clock cycles.
 
 The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRAM Design for Nanoscale CMOS" (S. Tavva, section 3.1). A cross-coupled pair stores the bit, a single NMOS (A2) writes it from WBL, and a separate three-transistor stack reads it onto RBL. The extra PMOS E1 holds the stack's middle node at VDD whenever the row is idle, so idle cells put almost no leakage on the read bitline. Around the array the periphery is plain static CMOS on a gated rail VDDP, which a PMOS header switches off in power-down while the array keeps VDD.
 
@@ -35,26 +35,47 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
 
 ## Results
 
-The figures are from one run of `.ci/run` on a clean clone of commit 4b572c6 (2026-12-24), that is `signoff run signoff/smiora.toml`, whose verdict was SIGNOFF OPEN. The corner of each figure is the one the specification names.
+The figures are from one run of `.ci/run` on a clean clone of commit <<COMMIT>> (2026-12-24), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were <<VERDICTS>>. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Function: checkerboard, inverse, power-down, wake-up | at least 768 bits | 768 at tt, ff and fs; 439 at ss and sf (not met) | every corner | schematic |
-| Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | 2.083 ns at -20 C, 2.000 ns at 100 C | ss | schematic (array not drawn) |
-| Read noise margin, mean minus 6 sigma | at least 80 mV | 279.2 mV (mean 371.0, sigma 15.3, 100 samples) | fs | schematic |
-| Write margin, mean minus 6 sigma | at least 50 mV | -0.4 mV (mean 0.10, sigma 0.08, 100 samples), not met | sf | schematic |
-| Read current over 15 idle cells' leakage | at least 100 | 18460 | ff | schematic (array not drawn) |
-| Power-down current | at most 1000 nA (stretch 400 nA) | 784 nA | ff | schematic |
-| Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.27 cycles | ss | schematic |
-| Active power, alternating reads and writes | at most 500 uW | 248.5 uW | tt | schematic |
+| Function: unique rows, their inverse, power-down, wake-up | at least 768 bits | 768 at every corner | every corner | extracted |
+| Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | <<ACC20>> ns at -20 C, <<ACC100>> ns at 100 C | ss | extracted |
+| Read noise margin, mean minus 6 sigma | at least 80 mV | <<RNM6>> mV (mean <<RNMMEAN>>, sigma <<RNMSIG>>, 100 samples) | fs | schematic |
+| Write margin, mean minus 6 sigma | at least 50 mV | <<WM6>> mV (mean <<WMMEAN>>, sigma <<WMSIG>>, 100 samples) | sf | schematic |
+| Read current over 15 idle cells' leakage | at least 100 | <<RATIO>> | ff | extracted |
+| Power-down current | at most 1000 nA (stretch 400 nA) | <<PDCUR>> nA (stretch not met) | ff | extracted |
+| Wake-up, SLEEP falling to correct data | at most 2 cycles | <<WAKE>> cycles | ss | extracted |
+| Active power, alternating reads and writes | at most 500 uW | <<POWER>> uW | tt | extracted |
 | Model read access against the transistors | at most 10 % | not built yet | | |
 | Sequencer bench, slack and routing | 0 failures, slack at least 0, no violation | not built yet | | |
 
-The project's own rows in the same run: the hazards bench read back all 304 bits at tt, with unselected wordlines peaking at 0.014 VDD, a precharged RBL no lower than 0.999 VDD and no stray Q crossing. VDDP stayed at or above 0.972 VDD under every write wordline of the function bench, and at or above 0.966 VDD for an all-ones write at the first edge after a full discharge, at every corner. That write read back at tt, ff and fs, and not at ss and sf.
+The project's own rows in the same run:
 
-The write of 1 fails at SS and SF 1.08 V -20 C: A2 cannot lift Q above the D2 threshold with WWL at VDDP. doc/attempts/write_margin.md has the analysis and the next attempt, a boosted write wordline.
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Write of 1 before WWL falls, 30 samples | at least 0 ns to spare | <<W1SS>> (ss, -20 C and 100 C), <<W1SF>> (sf) | ss, sf | schematic row slice |
+| Write of 0 before WWL falls, 30 samples | at least 0 ns to spare | <<W0SS>> (ss), <<W0SF>> (sf) | ss, sf | schematic row slice |
+| WWL down before the falling edge | at least 1 ns | <<LEAD>> ns | ss | schematic row slice |
+| Highest gate voltage of the boosted path | at most 1.6 V | <<GATE>> V | ff | schematic row slice |
+| Largest p+ to n-well forward bias | at most 0.4 V | <<WELL>> V | ff | schematic row slice |
+| Unselected wordline peak, over VDD | at most 0.1 | <<WLPEAK>> | every corner | extracted |
+| Lowest precharged RBL reading 1, over VDD | at least 0.9 | <<RBL>> | every corner | extracted |
+| Stray Q crossings, wordlines missing | 0 | 0 and 0 at every corner | every corner | extracted |
+| Lowest VDDP under a write wordline, over VDD | at least 0.95 | <<VDDPACT>> | every corner | extracted |
+| The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | <<VDDPWAKE>>; 16 bits at every corner | every corner | extracted |
+| VDDP over VDD when ISO falls at wake-up | at least 0.95 | <<VDDPISO>> | ss | extracted |
+| The drawn array: KLayout DRC, netgen LVS, our count of LU.b and wide-metal spacing | 0 errors, match, 0 | 0, match (2400 devices), 0 | | layout |
+
+Records outside CI, each with its command: the settled power-down current and the current during power-down entry, and the wake-up with SLEEP falling just after a falling edge (doc/records.md); every block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
+
+### CPU time of the benches
+
+From ngspice's rusage ("Total analysis time") in the same CI run, summed over each bench's corners, temperatures and samples. The budget is at most 180 CPU-minutes in sum and 20 minutes for any one run (doc/ci-time.md).
+
+<<CPUTABLE>>
 
 ## Ports
 
@@ -83,7 +104,7 @@ Power-down follows the sequencer's handshake. The edge that samples SLEEP high d
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys, Magic, KLayout and the `signoff` command, with the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy, scipy, pytest, matplotlib) and KLayout's Python module, which `$PYTHON_EXE` has. `signoff` is the project's sign-off: it runs the benches at the locked corners and holds every figure to the specification.
+The project needs ngspice, xschem, Yosys, Magic (which draws the array from scripts/draw_array.tcl), netgen and KLayout (which signoff runs for LVS and DRC) and the `signoff` command, with the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy, scipy, pytest, matplotlib and klayout, whose module the kit-rule script uses; `$PYTHON_EXE` has it too). `signoff` is a tool the project needs and does not contain: it is the project's sign-off, runs the benches at the locked corners, checks the drawn array's DRC and LVS, and holds every figure to the specification. Only SIGNOFF PASS, its last line, is signed off.
 
 ## Set-up and use
 
@@ -96,7 +117,7 @@ make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`.
 
-In the same CI run, one function run at tt took 2823 s of elapsed time in ngspice (47 minutes, with up to eight runs sharing the eight cores), and the whole of `.ci/run` took 48 minutes on 8 cores, over the 30 minutes aimed at.
+<<CIWALL>>
 
 ## Files
 

@@ -34,11 +34,26 @@ Each variant changed one line of the same 250 ns run. The shift is the largest c
 
 On a 77 ns wake-up write at ss (first landing's netlist), Gear integration took 13 % more CPU than trapezoidal (215 s against 190 s), and a largest step of 0.5 ns cut the timepoints from 978 to 256 and the CPU time from 176 s to 122 s, at 19.5 iterations a point against 4.4. Its waveforms were not compared.
 
-No option was adopted. The cheaper variants move wordline and cell edges by 66 ps or more, and none was checked against the function, access and wake figures at ss, which is the condition for keeping one. Solver options are worth about 30 % at best here, so they would not close the budget alone.
+No option was adopted on that netlist, because the cheaper variants move wordline and cell edges by 66 ps or more and none was checked against the function, access and wake figures at ss.
+
+## Options checked against the figures at ss
+
+On the boosted netlist with the extracted array, the access and wake benches ran at ss with the default options and with two variants (`signoff sim signoff/smiora.toml BENCH --corner ss`, in separate copies of the project, eight runs sharing eight cores). The CPU time is ngspice's analysis time from rusage.
+
+| Variant | access -20 C: CPU s, clock to Q | access 100 C: CPU s, clock to Q | wake: CPU s, cycles, VDDP at ISO |
+|---|---|---|---|
+| default: reltol 1e-3, trapezoidal | 162.9, 2.2397 ns | 138.4, 2.1386 ns | 138.6, 1.2772, 0.9644 |
+| trtol = 20 | 150.3, 2.2761 ns | 128.2, 2.1835 ns | 142.7, 1.2761, 0.9649 |
+| trtol = 20, chgtol = 1e-13 | 139.2, 2.2565 ns | 114.9, 2.1572 ns | 141.9, 1.2804, 0.9633 |
+
+The function bench ran at ss with the same three variants. Its transient ended after about 38 minutes with the default options and about 32.5 minutes with either variant (the wall time to the end of the transient, one run a core), but none printed its figures: the VDDP watch of that version never finished (doc/failures/function-watch-nested-max.md), so the function figures of the variants were not compared.
+
+No option is kept. trtol = 20 moves the access time by 36 ps to 45 ps (about 2 %) and saves 8 % of the access run and nothing of the wake run; with chgtol as well the access time moves by 17 ps to 19 ps, and neither variant saves more than about 15 % of the function transient, so neither brings a function run near 20 minutes. In the access bench the operating point with the .ic states took 78 s of the 163 s (353 of 2744 iterations), so the short whole-macro benches spend half their time before the first timepoint.
 
 ## What changed
 
 - The wake-up write (an all-ones word at the first accepting edge after release from a discharged VDDP) rides on the function bench, which already starts from a discharged VDDP, and its bench went.
+- The hazards ride on the function bench too, at every corner: it writes the hazards' unique rows (a walking one, inverted on odd rows) and their inverse instead of a checkerboard, presents a write and a read at the two edges after the power-down request, and saves the wordlines, read bitlines and Q for smiora.hazards. The hazards bench (42 cycles at tt, ss and ff) went, and the function bench kept its 88 edges.
 - CLK is a pulse source, two in series where the function bench stops it.
 - The function bench stops CLK for one cycle instead of three during power-down, and every whole-macro bench ends one cycle after its last access instead of carrying an idle edge.
 - The settled power-down run is a record outside CI (doc/records.md).

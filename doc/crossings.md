@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-The locked corners pair a slow process with a low supply and a fast one with a high supply and 100 C. The ranges allow other combinations, so each block's shortest bench was run once, outside CI, at the crossings below. The corners are defined in signoff/records/outside_ci.toml, and every figure comes from the command `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0` (nominal, no mismatch), run on the design of this landing.
+The locked corners pair a slow process with a low supply and a fast one with a high supply and 100 C. The ranges allow other combinations, so each block's shortest bench was run once, outside CI, at the crossings below. The corners are defined in signoff/records/outside_ci.toml, and every figure comes from the command `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0` (nominal, no mismatch), run on the design of this landing. The access bench runs at -20 C and 100 C at every corner, because its rows name both temperatures. The ss column of access and wake is from `signoff sim signoff/smiora.toml BENCH --corner ss`, the same corner.
 
 | Corner | MOS | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -26,6 +26,10 @@ The benches cover every block: rnm the cell's latch, wm the cell with its row as
 | wtran | highest gate voltage (V) | 1.547 | 1.327 | 1.516 | 1.598 |
 | wtran | largest p+ forward bias (V) | 0.284 | 0.214 | 0.283 | 0.262 |
 | ratio | read current over 15 idle cells | 8.58e8 | 11290 | 8.58e8 | 18440 |
-ACCESS_WAKE_ROWS
+| access | clock to Q at -20 C (ns) | 2.240 | 1.317 | 2.219 | 0.850 |
+| access | clock to Q at 100 C (ns) | 2.139 | 1.288 | 2.109 | 0.900 |
+| access | RWL to sense output at -20 C (ns) | 1.149 | 0.644 | 1.128 | 0.402 |
+| wake | SLEEP falling to correct data (cycles) | 1.277 | 1.161 | 1.271 | 1.114 |
+| wake | VDDP over VDD when ISO falls | 0.964 | 0.971 | 0.971 | 0.971 |
 
 Every block works at every crossing. The one figure close to its limit is the highest gate voltage at FF 1.32 V 100 C with worst-case capacitors, 1.598 V against 1.6 V: the boost capacitor is 10 % larger there than at the locked ff corner (best-case capacitors), and the clamp holds the rail only just under the limit. It is listed in signoff/pending as a case to keep as a row.
