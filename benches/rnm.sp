@@ -46,6 +46,7 @@ alter rforceq = 1e12
 alter rforceqb = 1e-3
 dc vforceqb 0 $&vsupply $&step
 wrdata hold_b.dat v(xcell.q)
+rusage all
 .endc
 
 .end

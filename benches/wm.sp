@@ -114,6 +114,7 @@ let q = v(xcell.q)[100,200]
 let qb = v(xcell.qb)[100,200]
 setscale wwl
 wrdata write0.dat q qb
+rusage all
 .endc
 
 .end

@@ -19,7 +19,7 @@ First review
      - The old row's wordline pulses at a rising edge while the address flip-flops change, and a complementary write to the next row flips its bits.
      - high
      - EN, WE, A and D pass through latches that are open while CLK is low. The latches also reopen only after CLKW falls, once every wordline is down (see the falling-edge note in doc/failures).
-     - function bench at every corner: rows of a walking one inverted on odd rows, so consecutive rows differ in 14 bits, then their inverse, and the peak of every unselected wordline. signoff run: unselected wordlines peaked at <<WLPEAK>> (limit 0.1 VDD), and every accepted access raised its wordline.
+     - function bench at every corner: rows of a walking one inverted on odd rows, so consecutive rows differ in 14 bits, then their inverse, and the peak of every unselected wordline. signoff run: unselected wordlines peaked at 0.028 to 0.065 VDD over the five corners (highest at fs) (limit 0.1 VDD), and every accepted access raised its wordline.
    * - O2
      - Q came back inverted.
      - high
@@ -29,17 +29,17 @@ First review
      - Q glitches at the start of a read, and a first-crossing access time passes a slow macro.
      - medium
      - The Q latch opens on the delayed clock, after RWL is up. The access time is taken at Q's last crossing before CLK falls and is void on a second crossing.
-     - tests/test_access.py (a glitching Q must fail, passes); access bench at ss, -20 C and 100 C. signoff run, extracted array: <<ACC20>> ns at -20 C and <<ACC100>> ns at 100 C, each a single crossing.
+     - tests/test_access.py (a glitching Q must fail, passes); access bench at ss, -20 C and 100 C. signoff run, extracted array: 2.215 ns at -20 C and 2.116 ns at 100 C, each a single crossing.
    * - O4
      - The precharge restart races the Q latch at the falling edge.
      - medium
      - The Q latch closes at the falling edge, and the precharge returns on the delayed clock CLKD, after every RWL is low.
-     - function bench at every corner: Q crossings outside a read's high phase and the power-down clamp. signoff run: no stray crossing at any corner, and the lowest precharged RBL during reads that follow reads was <<RBL>> VDD.
+     - function bench at every corner: Q crossings outside a read's high phase and the power-down clamp. signoff run: no stray crossing at any corner, and the lowest precharged RBL during reads that follow reads was 0.9993 VDD.
    * - O5
      - The RBL stage of the access budget was short.
      - low
      - Budgeted at 0.8 ns with a cell current of at least 19 uA.
-     - access bench prints RWL to SO. signoff run, extracted array: <<RWLSO20>> ns at ss -20 C and <<RWLSO100>> ns at ss 100 C, above the 0.8 ns budget, while the whole read stays at <<ACC20>> ns against the 2.3 ns budget.
+     - access bench prints RWL to SO. signoff run, extracted array: 1.128 ns at ss -20 C and 1.036 ns at ss 100 C, above the 0.8 ns budget, while the whole read stays at 2.215 ns against the 2.3 ns budget.
    * - L1
      - A user that stopped CLK on READY low left VDDP powered.
      - high
@@ -49,12 +49,12 @@ First review
      - Wake-up counted from SLEEP falling took 2 cycles plus the access time.
      - high
      - Wake-up is sampled on the falling edge, and ISO falls at the next rising edge, which accepts the first access.
-     - wake bench at ss, VDDP from 0 V, SLEEP from a kit flip-flop. signoff run: <<WAKE>> cycles. With SLEEP falling 0.1 ns after a falling edge, 1.796 cycles (doc/records.md, ``make wake-late``).
+     - wake bench at ss, VDDP from 0 V, SLEEP from a kit flip-flop. signoff run: 1.269 cycles. With SLEEP falling 0.1 ns after a falling edge, 1.788 cycles (doc/records.md, ``make wake-late``).
    * - L3
      - The Q stage and the precharge driver fought their clamps, and VDDP stalled at 83 to 89 % of VDD.
      - medium
      - The Q stage is a NOR with ISO, the precharge gate is a NOR of the request and ISO on VDD, and the wordline enables are gated by ISO inside VDDP. The sense latch is also reset while ISO is high, so Q stays low after wake-up until the first read.
-     - wake bench prints VDDP over VDD when ISO falls. signoff run: <<VDDPISO>> at ss. The latches cannot be preset to 1 in that bench because VDDP starts at 0 V, so they come up in the reset state that ISO forces. The current during power-down entry at ff is 88.9 uA on average and 1.306 mA at its peak (doc/records.md, ``make pdcur-settled``).
+     - wake bench prints VDDP over VDD when ISO falls. signoff run: 0.976 at ss. The latches cannot be preset to 1 in that bench because VDDP starts at 0 V, so they come up in the reset state that ISO forces. The current during power-down entry at ff is 90.2 uA on average and 1.287 mA at its peak (doc/records.md, ``make pdcur-settled``).
    * - L4
      - The last read before power-down lost its data 0.2 ns after the next edge.
      - medium
@@ -64,22 +64,22 @@ First review
      - A transient after entry reads the power-down current low.
      - medium
      - pdcur starts asleep from reset with CLK held and VDDP at 0 V, both stored patterns, the mean of the last 200 ns of 1 us.
-     - pdcur at ff. signoff run: <<PDCUR>> nA, the all-0 pattern being the larger. The settled run, 40 us through the sequencer's entry, gave 861.6 nA (doc/records.md, ``make pdcur-settled``), so the 1 us bench reads the settled current.
+     - pdcur at ff. signoff run: 909.6 nA, the all-0 pattern being the larger. The settled run, 40 us through the sequencer's entry, gave 909.8 nA (doc/records.md, ``make pdcur-settled``), so the 1 us bench reads the settled current.
    * - B1
      - A 0.6 VDD cell-supply droop cannot give 50 mV of write margin at mean minus 6 sigma.
      - high
      - A droop held by the row assist while WAS or WWL is high, the n-well of L1 and L2 on VDDCELL, and a boosted WWL (doc/attempts/write_margin.md, attempt 3).
-     - wm at sf, 100 mismatch samples. signoff run: mean <<WMMEAN>> mV, sigma <<WMSIG>> mV, mean minus 6 sigma <<WM6>> mV (limit 50 mV). The function bench writes every word at every corner.
+     - wm at sf, 100 mismatch samples. signoff run: mean 431.4 mV, sigma 30.7 mV, mean minus 6 sigma 246.9 mV (limit 50 mV). The function bench writes every word at every corner.
    * - B2
      - The write margin bench drove WWL from VDD while the macro drives it from VDDP.
      - medium
      - wm drives WWL at 0.95 VDD, and the function bench prints the lowest VDDP while any WWL is high.
-     - vddp_active row at every corner. signoff run: <<VDDPACT>>.
+     - vddp_active row at every corner. signoff run: 0.956 to 0.970 VDD over the five corners (lowest at tt).
    * - B3
      - CI closes only if a function run takes 10 minutes or less.
      - medium
      - Planted faults aim at short benches, every whole-macro bench sets minutes, and the function run's time is measured. The function bench stops CLK during its power-down.
-     - signoff run: <<B3>> Not fixed (R5).
+     - signoff run: the function run took 40.6 to 43.7 CPU-minutes a corner, and the whole of .ci/run 45.6 minutes on 8 cores, over the 10 minutes and the 30-minute aim. Not fixed (R5).
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - Sweeping WBL for a write of 1 counts A2's threshold as margin, so cells that cannot be written pass the row.
      - high
      - The wm bench writes a 1 by sweeping WWL with WBL held at 0.95 VDD, and the margin is 0.95 VDD minus WWL at the flip. The case held further than stated: no static sweep sees the dynamic write of 1 at the slow NMOS corners, so the function bench at every corner is the real check.
-     - wm at sf, and function at every corner. signoff run: wm mean minus 6 sigma <<WM6>> mV at sf, function 768 of 768 bits at every corner. The wordline write margin of the boosted write takes the write of 1 as WWL swept with WBL driven, from the held droop, and its ranking of the transient's failures is rough (R2).
+     - wm at sf, and function at every corner. signoff run: wm mean minus 6 sigma 246.9 mV at sf, function 768 of 768 bits at every corner. The wordline write margin of the boosted write takes the write of 1 as WWL swept with WBL driven, from the held droop, and its ranking of the transient's failures is rough (R2).
    * - S2
      - An access refused by READY during power-down entry is still carried out.
      - high
@@ -107,7 +107,7 @@ Second review
      - The first write after wake-up can pull VDDP below the 0.95 VDD that the write margin assumes.
      - medium
      - Before the fix, the lowest VDDP under a write wordline was 0.945 VDD at tt, where the input latches reopened under the wordline. They now reopen after CLKW falls (doc/failures/macro-falling-edge-race.md).
-     - the function bench at every corner starts with an all-ones write at the first edge after release from a discharged VDDP, with rows for the lowest VDDP over VDD and the bits read back. signoff run: <<VDDPWAKE>>; the word read back at every corner.
+     - the function bench at every corner starts with an all-ones write at the first edge after release from a discharged VDDP, with rows for the lowest VDDP over VDD and the bits read back. signoff run: 0.962 to 0.977 VDD over the five corners (lowest at ff); the word read back at every corner.
 
 Review of the revised write path and the CI budget
 --------------------------------------------------
@@ -127,24 +127,24 @@ The write path and the CI budget were revised after the first landing and review
      - The boost that SS needs is more than FF allows.
      - high
      - The n-well of L1 and L2 is the row's VDDCELL, the droop is held while WAS or WWL is high, A2 is 0.5 um, and a clamp of three PMOS diodes limits the boosted rail at fast and hot corners, so the boost reaches about 1.55 V at SS 1.08 V -20 C and stays under 1.6 V at FF 1.32 V 100 C.
-     - wtran at ss (-20 C and 100 C) and sf, 30 mismatch samples each, and wstress at ff. signoff run: every sample wrote its 1s and 0s before WWL fell, the smallest spare of a write of 1 <<W1SS>> at ss and <<W1SF>> at sf, 48 of 48 bits at each; the highest gate voltage of the boost, the WWL drivers and A2 <<GATE>> V at ff (limit 1.6 V). At the crossing FF 1.32 V 100 C with worst-case capacitors it is 1.598 V (doc/crossings.md), listed in signoff/pending.
+     - wtran at ss (-20 C and 100 C) and sf, 30 mismatch samples each, and wstress at ff. signoff run: every sample wrote its 1s and 0s before WWL fell, the smallest spare of a write of 1 0.873 ns at ss and 0.857 ns at sf, 48 of 48 bits at each; the highest gate voltage of the boost, the WWL drivers and A2 1.575 V at ff (limit 1.6 V). At the crossing FF 1.32 V 100 C with worst-case capacitors it is 1.604 V with the 36 um header, over the limit (doc/crossings.md); listed in signoff/pending.
    * - R2
      - A wordline write margin taken with VDDCELL restored does not track the write.
      - high
      - The margin is taken with the row in its held droop (wm), and the restored state is never the margin's state.
-     - R2 study: benches/wm.sp and benches/wslice.sp in plain ngspice at SF 1.08 V -20 C on the same 30 mismatch seeds, once as designed and once with the boost capacitor cut to 81 um2 so that some samples fail; the harness that paired the seeds was a scratch script and is not committed. As designed no sample failed, and the sample with the least time to spare writing a 1 had the lowest write-1 margin (rank correlation of margin and spare time 0.56 for writing 1, 0.37 for writing 0). With the smaller capacitor 17 of 30 samples failed to write a 1 in time; 14 of the 17 lowest write-1 margins were failures, and the failures' margins (217 to 327 mV) overlapped those of the samples that wrote (267 to 341 mV). The definition was adopted, and the rough ranking is listed in signoff/pending. wm at sf in the signoff run: mean <<WMMEAN>> mV, sigma <<WMSIG>> mV, mean minus 6 sigma <<WM6>> mV (limit 50 mV).
+     - R2 study: benches/wm.sp and benches/wslice.sp in plain ngspice at SF 1.08 V -20 C on the same 30 mismatch seeds, once as designed and once with the boost capacitor cut to 81 um2 so that some samples fail; the harness that paired the seeds was a scratch script and is not committed. As designed no sample failed, and the sample with the least time to spare writing a 1 had the lowest write-1 margin (rank correlation of margin and spare time 0.56 for writing 1, 0.37 for writing 0). With the smaller capacitor 17 of 30 samples failed to write a 1 in time; 14 of the 17 lowest write-1 margins were failures, and the failures' margins (217 to 327 mV) overlapped those of the samples that wrote (267 to 341 mV). The definition was adopted, and the rough ranking is listed in signoff/pending. wm at sf in the signoff run: mean 431.4 mV, sigma 30.7 mV, mean minus 6 sigma 246.9 mV (limit 50 mV).
    * - R3
      - At SS 100 C the restore arrives as WWL falls, and writes of 0 fail.
      - high
      - The write is one self-timed pulse of five delay cells from the rising edge. WAS rises one delay cell before WWL and falls one delay cell after it, and the assist also holds the droop while WWL is high, so the restore follows WWL down.
-     - wtran at ss -20 C and 100 C with 30 mismatch samples, and a write of 0 in every crossing run (doc/crossings.md). signoff run: WWL down at least <<LEAD>> ns before the falling edge (limit 1 ns), the restore starting at least <<LAG>> ns after WWL is down and ending at least <<SPARE>> ns before the next rising edge, and every write of 0 landing with at least <<W0SS>> to spare.
+     - wtran at ss -20 C and 100 C with 30 mismatch samples, and a write of 0 in every crossing run (doc/crossings.md). signoff run: WWL down at least 1.302 ns before the falling edge (limit 1 ns), the restore starting at least 0.280 ns after WWL is down and ending at least 5.611 ns before the next rising edge, and every write of 0 landing with at least 0.986 ns to spare.
    * - R4
      - A boosted node's well on the unselected wordline forward-biases the driver.
      - medium
      - The WWL decoders (NAND3 and driver) run from the boosted rail VBST with their n-wells on it, so an unselected driver's gate rises with the rail; every other boost device has its well at its highest p+ node, and the cell well's bounded forward bias is the only exception.
-     - wstress at ff prints the largest p+ to n-well forward bias from node voltages, and the function bench at every corner the peak of every unselected wordline, boosted or not. signoff run: largest forward bias <<WELL>> V (limit 0.4 V, the cell well's); unselected wordlines peaked at <<WLPEAK>>.
+     - wstress at ff prints the largest p+ to n-well forward bias from node voltages, and the function bench at every corner the peak of every unselected wordline, boosted or not. signoff run: largest forward bias 0.274 V (limit 0.4 V, the cell well's); unselected wordlines peaked at 0.028 to 0.065 VDD over the five corners (highest at fs).
    * - R5
      - The CI budget was already exceeded by the measured run.
      - medium
      - The cost of a cycle was measured (doc/ci-time.md), the wake-up write rides on the function bench, CLK is a pulse source every macro bench ends one cycle after its last access, and the hazards ride on the function bench at every corner, so the hazards bench went.
-     - signoff run: <<CPUSUM>> CPU-minutes summed over every bench, and the longest run <<CPULONG>> (README). Not met: the function bench alone needs about 38 CPU-minutes a corner. Options checked against the figures at ss (doc/ci-time.md) save at most about 15 % of a function run and move the access time by up to 45 ps, so none is kept. Listed in signoff/pending.
+     - signoff run: 292.9 CPU-minutes summed over every bench, and the longest run 43.7 minutes (function at ff) (README). Not met: the function bench alone needs 40.6 to 43.7 CPU-minutes a corner. Options checked against the figures at ss (doc/ci-time.md) save at most about 15 % of a function run and move the access time by up to 45 ps, so none is kept. Listed in signoff/pending.

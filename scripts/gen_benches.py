@@ -502,7 +502,7 @@ def ratio_deck():
         "let leak15_na = abs(leak15) * 1e9",
         "let ratio = (leak15 - current_read) / abs(leak15)",
         "print iread_ua leak15_na ratio",
-        ".endc", "", ".end", ""]
+        "rusage all", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 

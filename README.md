@@ -1,6 +1,6 @@
 # Smiora
 
-Smiora is a 256-bit SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits. It is a scratchpad for an accelerator core that sleeps most of the time, so it reads in <<ACC20>> ns at SS 1.08 V -20 C with a 100 MHz clock (the CI run under Results), keeps its data in a power-down that switches its periphery off, and wakes within two clock cycles.
+Smiora is a 256-bit SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits. It is a scratchpad for an accelerator core that sleeps most of the time, so it reads in 2.215 ns at SS 1.08 V -20 C with a 100 MHz clock (the CI run under Results), keeps its data in a power-down that switches its periphery off, and wakes within two clock cycles.
 
 The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRAM Design for Nanoscale CMOS" (S. Tavva, section 3.1). A cross-coupled pair stores the bit, a single NMOS (A2) writes it from WBL, and a separate three-transistor stack reads it onto RBL. The extra PMOS E1 holds the stack's middle node at VDD whenever the row is idle, so idle cells put almost no leakage on the read bitline. Around the array the periphery is plain static CMOS on a gated rail VDDP, which a PMOS header switches off in power-down while the array keeps VDD.
 
@@ -35,18 +35,18 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
 
 ## Results
 
-The figures are from one run of `.ci/run` on a clean clone of commit <<COMMIT>> (2026-12-24), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were <<VERDICTS>>. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro.
+The figures are from one run of `.ci/run` on a clean clone of commit 7b56391 (2026-12-24), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF OPEN for smiora (what is open is only the parts not built yet, listed in signoff/pending) and SIGNOFF PASS for sm_array. The commits after it add the records and these results to the docs and a `rusage` line to the wm, rnm and ratio decks; the whole CI was not run again for them. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Function: unique rows, their inverse, power-down, wake-up | at least 768 bits | 768 at every corner | every corner | extracted |
-| Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | <<ACC20>> ns at -20 C, <<ACC100>> ns at 100 C | ss | extracted |
-| Read noise margin, mean minus 6 sigma | at least 80 mV | <<RNM6>> mV (mean <<RNMMEAN>>, sigma <<RNMSIG>>, 100 samples) | fs | schematic |
-| Write margin, mean minus 6 sigma | at least 50 mV | <<WM6>> mV (mean <<WMMEAN>>, sigma <<WMSIG>>, 100 samples) | sf | schematic |
-| Read current over 15 idle cells' leakage | at least 100 | <<RATIO>> | ff | extracted |
-| Power-down current | at most 1000 nA (stretch 400 nA) | <<PDCUR>> nA (stretch not met) | ff | extracted |
-| Wake-up, SLEEP falling to correct data | at most 2 cycles | <<WAKE>> cycles | ss | extracted |
-| Active power, alternating reads and writes | at most 500 uW | <<POWER>> uW | tt | extracted |
+| Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | 2.215 ns at -20 C, 2.116 ns at 100 C | ss | extracted |
+| Read noise margin, mean minus 6 sigma | at least 80 mV | 257.4 mV (mean 368.4, sigma 18.5, 100 samples) | fs | schematic |
+| Write margin, mean minus 6 sigma | at least 50 mV | 246.9 mV (mean 431.4, sigma 30.7, 100 samples) | sf | schematic |
+| Read current over 15 idle cells' leakage | at least 100 | 18440 | ff | extracted |
+| Power-down current | at most 1000 nA (stretch 400 nA) | 909.6 nA (stretch not met) | ff | extracted |
+| Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.269 cycles | ss | extracted |
+| Active power, alternating reads and writes | at most 500 uW | 275.2 uW | tt | extracted |
 | Model read access against the transistors | at most 10 % | not built yet | | |
 | Sequencer bench, slack and routing | 0 failures, slack at least 0, no violation | not built yet | | |
 
@@ -54,20 +54,20 @@ The project's own rows in the same run:
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Write of 1 before WWL falls, 30 samples | at least 0 ns to spare | <<W1SS>> (ss, -20 C and 100 C), <<W1SF>> (sf) | ss, sf | schematic row slice |
-| Write of 0 before WWL falls, 30 samples | at least 0 ns to spare | <<W0SS>> (ss), <<W0SF>> (sf) | ss, sf | schematic row slice |
-| WWL down before the falling edge | at least 1 ns | <<LEAD>> ns | ss | schematic row slice |
-| Highest gate voltage of the boosted path | at most 1.6 V | <<GATE>> V | ff | schematic row slice |
-| Largest p+ to n-well forward bias | at most 0.4 V | <<WELL>> V | ff | schematic row slice |
-| Unselected wordline peak, over VDD | at most 0.1 | <<WLPEAK>> | every corner | extracted |
-| Lowest precharged RBL reading 1, over VDD | at least 0.9 | <<RBL>> | every corner | extracted |
+| Write of 1 before WWL falls, 30 samples | at least 0 ns to spare | 0.873 ns (ss, -20 C and 100 C), 0.857 ns (sf) | ss, sf | schematic row slice |
+| Write of 0 before WWL falls, 30 samples | at least 0 ns to spare | 0.986 ns (ss), 1.342 ns (sf) | ss, sf | schematic row slice |
+| WWL down before the falling edge | at least 1 ns | 1.302 ns | ss | schematic row slice |
+| Highest gate voltage of the boosted path | at most 1.6 V | 1.575 V | ff | schematic row slice |
+| Largest p+ to n-well forward bias | at most 0.4 V | 0.274 V | ff | schematic row slice |
+| Unselected wordline peak, over VDD | at most 0.1 | 0.028 to 0.065 VDD over the five corners (highest at fs) | every corner | extracted |
+| Lowest precharged RBL reading 1, over VDD | at least 0.9 | 0.9993 | every corner | extracted |
 | Stray Q crossings, wordlines missing | 0 | 0 and 0 at every corner | every corner | extracted |
-| Lowest VDDP under a write wordline, over VDD | at least 0.95 | <<VDDPACT>> | every corner | extracted |
-| The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | <<VDDPWAKE>>; 16 bits at every corner | every corner | extracted |
-| VDDP over VDD when ISO falls at wake-up | at least 0.95 | <<VDDPISO>> | ss | extracted |
+| Lowest VDDP under a write wordline, over VDD | at least 0.95 | 0.956 to 0.970 VDD over the five corners (lowest at tt) | every corner | extracted |
+| The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | 0.962 to 0.977 VDD over the five corners (lowest at ff); 16 bits at every corner | every corner | extracted |
+| VDDP over VDD when ISO falls at wake-up | at least 0.95 | 0.976 | ss | extracted |
 | The drawn array: KLayout DRC, netgen LVS, our count of LU.b and wide-metal spacing | 0 errors, match, 0 | 0, match (2400 devices), 0 | | layout |
 
-Records outside CI, each with its command: the settled power-down current and the current during power-down entry, and the wake-up with SLEEP falling just after a falling edge (doc/records.md); every block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
+Records outside CI, each with its command: the settled power-down current and the current during power-down entry, and the wake-up with SLEEP falling just after a falling edge (doc/records.md); every block's shortest bench at the crossings of the specification's ranges (doc/crossings.md), where every block works but the highest gate voltage of the boosted path at FF 1.32 V 100 C with worst-case capacitors is 1.604 V, over the 1.6 V limit (listed in signoff/pending, doc/failures/boost-stress-worst-caps.md).
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -75,7 +75,21 @@ Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that
 
 From ngspice's rusage ("Total analysis time") in the same CI run, summed over each bench's corners, temperatures and samples. The budget is at most 180 CPU-minutes in sum and 20 minutes for any one run (doc/ci-time.md).
 
-<<CPUTABLE>>
+| Bench | Runs | CPU minutes, summed | Longest run (minutes) |
+|---|---|---|---|
+| function (every corner) | 5 | 210.0 | 43.7 (ff) |
+| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 40.0 | 0.8 |
+| power (tt) | 1 | 15.0 | 15.0 |
+| pdcur (ff) | 1 | 8.7 | 8.7 |
+| wm (sf, 100 samples) | 100 | 7.3 * | 0.2 |
+| access (ss, -20 C and 100 C) | 2 | 6.2 | 3.2 |
+| wake (ss) | 1 | 3.7 | 3.7 |
+| rnm (fs, 100 samples) | 100 | 0.9 * | 0.02 |
+| wstress (ff), and again for the planted fault | 2 | 0.9 | 0.4 |
+| ratio (ff), in both configurations | 2 | 0.3 * | 0.14 |
+| Sum | | 292.9 | |
+
+Not met: the sum is 292.9 minutes against 180, and every function run is over 20 minutes (listed in signoff/pending, doc/ci-time.md). The figures marked * are from `signoff sim signoff/smiora.toml BENCH --corner C` on the same design, because the CI run's wm, rnm and ratio decks did not call `rusage`; they do now, with no other change.
 
 ## Ports
 
@@ -117,7 +131,7 @@ make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`.
 
-<<CIWALL>>
+The whole of `.ci/run` took 2739 s (45.6 minutes) on 8 cores in the CI run under Results, over the 30 minutes aimed at; each bench's CPU time is under Results.
 
 ## Files
 

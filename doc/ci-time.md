@@ -60,4 +60,4 @@ No option is kept. trtol = 20 moves the access time by 36 ps to 45 ps (about 2 %
 
 ## The budget now
 
-The CI run's CPU time of every bench is in the README. The whole-macro benches still exceed the budget (the function bench alone runs about 40 CPU-minutes a corner), so the budget is an open item in signoff/pending. The next levers are fewer simulated cycles of the whole macro (a function bench that writes and reads a checkerboard through fewer words per corner is not allowed by its row, which counts 768 bits), the 58 s operating point with the .ic states, and a solver option checked against the figures at ss.
+In the CI run of commit 7b56391 (README) the benches took 292.9 CPU-minutes in sum, and the function bench 40.6 to 43.7 CPU-minutes a corner, 210 minutes over its five corners; the whole of `.ci/run` took 45.6 minutes on 8 cores. Merging the hazards into the function bench took away 42 cycles at three corners. The budget is still an open item in signoff/pending. What is left is the cost of a function cycle itself (about 28 CPU-seconds at ss in that run, 41.3 minutes over 88 edges), which no solver option checked here halves: fewer simulated cycles are not allowed by the function row, which counts 768 bits read, and the next lever measured here is the operating point with the .ic states, 78 s of every whole-macro run.
