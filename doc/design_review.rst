@@ -146,5 +146,5 @@ The write path and the CI budget were revised after the first landing and review
    * - R5
      - The CI budget was already exceeded by the measured run.
      - medium
-     - The cost of a cycle was measured (doc/ci-time.md), the wake-up write rides on the function bench, CLK is a pulse source every macro bench ends one cycle after its last access, and the hazards ride on the function bench at every corner, so the hazards bench went.
+     - The cost of a cycle was measured (doc/ci-time.md), the wake-up write rides on the function bench, CLK is a pulse source, every macro bench ends one cycle after its last access, and the hazards ride on the function bench at every corner, so the hazards bench went.
      - signoff run: 292.9 CPU-minutes summed over every bench, and the longest run 43.7 minutes (function at ff) (README). Not met: the function bench alone needs 40.6 to 43.7 CPU-minutes a corner. Options checked against the figures at ss (doc/ci-time.md) save at most about 15 % of a function run and move the access time by up to 45 ps, so none is kept. Listed in signoff/pending.
