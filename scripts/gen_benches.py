@@ -94,6 +94,13 @@ def clock_sources(bench):
             f"vclk_restart clk_restart 0 {clock_pulse(running)}"]
 
 
+def clock_input(sources):
+    """The CLK sources, then 100 ohm into the kit clock buffer that drives the macro's CLK."""
+    return sources + [f"rclk clk_source clk_in {SOURCE_OHMS}",
+                      "xclkbuf clk clk_in vdrive 0 sg13g2_buf_8",
+                      "xclkcap clk_in 0 cparasitic c=2f"]
+
+
 def signal_levels(bench):
     table = {"en": [], "we": [], "sleep": []}
     table |= {f"a{bit}": [] for bit in range(4)} | {f"d{bit}": [] for bit in range(BITS)}
@@ -151,10 +158,7 @@ def deck(bench):
 
     lines.append("* stimulus: sources through 100 ohm into kit buffers")
     levels = signal_levels(bench)
-    lines += clock_sources(bench)
-    lines.append(f"rclk clk_source clk_in {SOURCE_OHMS}")
-    lines.append("xclkbuf clk clk_in vdrive 0 sg13g2_buf_8")
-    lines.append("xclkcap clk_in 0 cparasitic c=2f")
+    lines += clock_input(clock_sources(bench))
     for name, values in levels.items():
         if name == "sleep" and not bench.sleep_from_flop:
             lines += driven_input(name, f"pwl({pwl(values, bench, bench.sleep_delay)})")
@@ -217,11 +221,10 @@ def walking_one(row, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
-def hazard_lines(stem):
-    """The wordlines, read bitlines and Q of the run, for smiora.hazards."""
-    wordlines = " ".join(f"v(xdut.{net}{index})" for net in ("rwl", "wwl") for index in range(WORDS))
-    return (f"wrdata {stem}_lines.dat v(clk) v(vdd) v(xdut.iso) " + wordlines + " "
-            + " ".join(f"v(xdut.rbl{bit})" for bit in range(BITS)) + " " + " ".join(f"v(q{bit})" for bit in range(BITS)))
+# What smiora.hazards reads, in the order it is written: the wordlines, the read bitlines and Q
+HAZARD_VECTORS = ["v(clk)", "v(vdd)", "v(xdut.iso)"]
+HAZARD_VECTORS += [f"v(xdut.{net}{index})" for net in ("rwl", "wwl") for index in range(WORDS)]
+HAZARD_VECTORS += [f"v(xdut.rbl{bit})" for bit in range(BITS)] + [f"v(q{bit})" for bit in range(BITS)]
 
 
 def function_bench():
@@ -244,9 +247,8 @@ def function_bench():
     # CLK stops for one cycle once ASLEEP is up and restarts for the wake-up, as the user may do.
     stopped = (entry + 3, entry + 4)
     asleep_at = FIRST_EDGE + (entry + 3) * PERIOD
-    saves = [f"v({name})" for name in MEMORY_VECTORS] + ["v(asleep)", "v(vdd)", "v(xdut.vddp)", "v(xdut.iso)"]
-    saves += [f"v(xdut.{net}{row})" for net in ("rwl", "wwl") for row in range(WORDS)]
-    saves += [f"v(xdut.rbl{bit})" for bit in range(BITS)]
+    saves = [f"v({name})" for name in MEMORY_VECTORS] + ["v(asleep)", "v(vdd)", "v(xdut.vddp)"]
+    saves += [vector for vector in HAZARD_VECTORS if vector not in saves]
     control = vddp_watch() + [
         f"meas tran wake_vddp_min_ratio min vddp_ratio from={seconds(wake_write)} to={seconds(wake_write + PERIOD)}",
         f"meas tran asleep_level find v(asleep) at={seconds(asleep_at)}",
@@ -254,7 +256,7 @@ def function_bench():
         "let asleep_ratio = asleep_level / vdd_level",
         "print asleep_ratio",
         "wrdata function.dat " + " ".join(f"v({name})" for name in MEMORY_VECTORS),
-        hazard_lines("function"),
+        "wrdata function_lines.dat " + " ".join(HAZARD_VECTORS),
     ]
     return Bench("function", "Smiora function bench: wake-up write, unique rows and their inverse, "
                  "power-down with refused accesses, and wake-up",
@@ -423,10 +425,7 @@ def pdcur_settled_deck():
              ".include smiora_cells.inc", "", f".option {MACRO_OPTIONS}", ""]
     lines += pd_supplies()
     lines.append("* stimulus: sources through 100 ohm into kit buffers, CLK stopped low after edge 4")
-    lines.append(f"vclk clk_source 0 {clock_pulse(0, len(edges))}")
-    lines.append(f"rclk clk_source clk_in {SOURCE_OHMS}")
-    lines.append("xclkbuf clk clk_in vdrive 0 sg13g2_buf_8")
-    lines.append("xclkcap clk_in 0 cparasitic c=2f")
+    lines += clock_input([f"vclk clk_source 0 {clock_pulse(0, len(edges))}"])
     for name, values in levels.items():
         lines += driven_input(name, f"pwl({pwl(values, bench)})")
     lines.append("")
