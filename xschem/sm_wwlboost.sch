@@ -69,12 +69,13 @@ C {lab_pin.sym} 2020 -130 0 0 {name=l39 lab=K2}
 C {lab_pin.sym} 1980 -100 0 0 {name=l40 lab=K3}
 C {lab_pin.sym} 2020 -70 0 0 {name=l41 lab=K3}
 C {lab_pin.sym} 2020 -100 0 0 {name=l42 lab=K2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MCS w=4.0u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MCS w=8.0u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 70 0 0 {name=l43 lab=K3}
 C {lab_pin.sym} 1980 100 0 0 {name=l44 lab=BOT}
 C {lab_pin.sym} 2020 130 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 2020 100 0 0 {name=l46 lab=VSS}
-T {clamp: three PMOS diodes, each in its own n-well on its source, switched in with the boost. They hold the rail near 1.56 V at FF 1.32 V 100 C and are still off when it reaches about 1.55 V at SS 1.08 V -20 C, so the boost shrinks at fast and hot corners and keeps every lv device within 1.6 V} 2050 -480 0 0 0.2 0.2 {}
+T {clamp switch, 8 um: between writes the diodes' inner nodes sit near the rail, and MCS must pull them down while BOT is still rising, so its width sets how early the clamp takes hold at FF. With 4 um the highest gate voltage was 1.604 V at FF 1.32 V 100 C with worst-case capacitors} 2050 150 0 0 0.2 0.2 {}
+T {clamp: three PMOS diodes, each in its own n-well on its source, switched in with the boost. They hold the rail near 1.53 V at FF 1.32 V 100 C and are still off when it reaches about 1.55 V at SS 1.08 V -20 C, so the boost shrinks at fast and hot corners and keeps every lv device within 1.6 V} 2050 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -200 0 0 {name=CWELL model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2400 -230 0 0 {name=l47 lab=VBST}
 C {lab_pin.sym} 2400 -170 0 0 {name=l48 lab=VSS}

@@ -50,6 +50,51 @@ The function bench ran at ss with the same three variants. Its transient ended a
 
 No option is kept. trtol = 20 moves the access time by 36 ps to 45 ps (about 2 %) and saves 8 % of the access run and nothing of the wake run; with chgtol as well the access time moves by 17 ps to 19 ps, and neither variant saves more than about 15 % of the function transient, so neither brings a function run near 20 minutes. In the access bench the operating point with the .ic states took 78 s of the 163 s (353 of 2744 iterations), so the short whole-macro benches spend half their time before the first timepoint.
 
+## Profile of the boosted netlist
+
+The function deck of the boosted netlist with the extracted array was cut to its first 216 ns at ss and run in plain ngspice with `rusage all`, one line changed a run, with 6 to 12 runs sharing the eight cores. The shift is the largest change in the 50 % crossing time of a wordline, Q or a cell's Q against the run it is compared with.
+
+| Run | Transient iterations | Accepted and rejected timepoints | Transient CPU s |
+|---|---|---|---|
+| base: reltol 1e-3, trapezoidal, step 0.1 ns | 16169 | 2961, 405 | 753 |
+| Q loaded with inv_1 instead of the kit flip-flop | 15417 | | 669 |
+| trtol = 20 | 13367 | 2599 | 637 |
+| trtol = 20, chgtol = 1e-13 | | | 665 |
+| A: inv_1 loads and trtol = 20 | 13615 | | 620 |
+| A with abstol = 1e-10 and vntol = 1e-4 | 12926 | | 608 |
+| A with reltol 2e-3 | 13001 | | 617 |
+| A with a largest step of 0.2 ns | 12393 | 1730 | 573 |
+| Gear integration | 15376 | | 712 |
+
+The base run and the one with inv_1 loads already differ by up to 78 ps on the falling edges of WWL, so that is the spread of the default run itself. trtol = 20 moves edges by up to 75 ps against the base, and abstol and vntol move A's waveforms by less than 1 ps. The 0.2 ns step moves a falling WWL edge at 19.2 ns by 224 ps, so it was not taken.
+
+Between edges the timepoints sit at the 0.1 ns largest step, about 60 a cycle at about 1.4 iterations each, and each active point costs about 10 iterations. An iteration costs about 40 ms with the machine loaded (33 ms alone), about 7 us for each of the deck's 4918 PSP transistors: the array 2400, the control 630, the row decoder 491, the sequencer 280 and the bench's 16 kit flip-flops on Q 512. The PSP model is compiled through OSDI, with no limiting of the junction steps, and ngspice asks it for the operating-point and noise quantities at every evaluation. The cost of a run is thus the transistor count times the iterations, and no option changes either by a factor of two. The flip-flops stay as Q's load, because the plan's verification loads Q with a kit flip-flop and 10 fF.
+
+## Options kept for the function and power benches
+
+The function and power benches run with trtol = 20, abstol = 1e-10 and vntol = 1e-4 on top of the default reltol 1e-3 and trapezoidal integration. Their figures are bits read, wordline, bitline and VDDP levels, and an average power, none of them an edge time. The access and wake benches, whose figures are times, keep the defaults. Both options were compared at ss with `signoff sim signoff/smiora.toml BENCH --corner ss`, in separate copies of the project, four runs sharing the eight cores with the row-slice runs.
+
+| Figure | function, defaults | function, kept options | power, defaults | power, kept options |
+|---|---|---|---|---|
+| Bits read correct, of 768 | 768 | 768 | | |
+| Wake-up write, bits read back | 16 | 16 | | |
+| Lowest VDDP under a write wordline, over VDD | 0.96969 | 0.96963 | | |
+| The same for the wake-up write | 0.97679 | 0.97688 | | |
+| Unselected wordline peak, over VDD | 0.0280 | 0.0258 | | |
+| Lowest precharged RBL reading 1, over VDD | 0.99934 | 0.99933 | | |
+| Stray Q crossings, wordlines missing | 0, 0 | 0, 0 | | |
+| ASLEEP over VDD during power-down | 1 | 1 | | |
+| Active power | | | 200.49 uW | 201.84 uW |
+| Accepted and rejected timepoints | 11848, 1513 | 10512, 3 | 1954, 239 | 1749, 0 |
+| Newton iterations | 61564 | 48163 | 10437 | 8324 |
+| CPU time (ngspice's total analysis time) | 2458.8 s | 2003.8 s | 570.1 s | 484.6 s |
+
+The options save 18 % of the function run and 15 % of the power run, mostly through the rejected timepoints that trtol = 20 removes. Every function figure agrees: the same bits, VDDP within 0.0001 VDD, and unselected wordline peaks 0.0022 VDD (2.4 mV) apart against a limit of 0.1 VDD. The power figure moves by 0.7 %. The power runs are of the shorter power bench below.
+
+## The operating point and pdcur
+
+Every whole-macro run starts from an operating point with the .ic states of the array, VDDP and the sequencer. For the power-down deck (two macros) at ff it took 421 iterations and 285 s (plain ngspice, the composed deck with a 10 ps transient, seven runs on the eight cores), against 27 s for its 1 us transient (208 timepoints, 414 iterations), so the power-down bench cannot be shortened usefully. One pdcur run at ff with extra windows gave a mean current of 908.9 nA over 100 to 300 ns, 909.2 nA over 300 to 500 ns and 909.6 nA over 800 to 1000 ns (the bench's window) for the all-0s macro, against 909.8 nA settled (doc/records.md), so a shorter window would read the same figure but save only part of the 27 s. Skipping ngspice's first Newton attempt (`noopiter`) took the operating point to 320 iterations and 208 s, and source stepping instead of gmin stepping failed after 828 iterations. `noopiter` would save about a quarter of the operating point of each of the ten whole-macro runs, a few minutes in all, and it was not compared against the figures, so it is not used.
+
 ## What changed
 
 - The wake-up write (an all-ones word at the first accepting edge after release from a discharged VDDP) rides on the function bench, which already starts from a discharged VDDP, and its bench went.
@@ -57,6 +102,8 @@ No option is kept. trtol = 20 moves the access time by 36 ps to 45 ps (about 2 %
 - CLK is a pulse source, two in series where the function bench stops it.
 - The function bench stops CLK for one cycle instead of three during power-down, and every whole-macro bench ends one cycle after its last access instead of carrying an idle edge.
 - The settled power-down run is a record outside CI (doc/records.md).
+- The power bench writes six words and reads six other rows, and measures 8 cycles after four warm-up cycles instead of 20.
+- The function and power benches run with the options above.
 
 ## The budget now
 

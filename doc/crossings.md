@@ -16,15 +16,15 @@ The benches cover every block: rnm the cell's latch, wm the cell with its row as
 | Bench | Figure | ss | ff_low | ss_best_rc | ff_worst_rc |
 |---|---|---|---|---|---|
 | rnm | read noise margin (mV) | 474.6 | 347.2 | 474.6 | 389.7 |
-| wm | wordline write margin (mV) | 642.2 | 418.5 | 611.8 | 514.5 |
-| wm | delivered WWL (V) | 1.463 | 1.224 | 1.433 | 1.480 |
-| wtran | write 1 before WWL falls (ns) | 1.079 | 1.395 | 1.043 | 1.133 |
-| wtran | write 0 before WWL falls (ns) | 1.174 | 1.598 | 1.197 | 1.206 |
-| wtran | WWL down before the falling edge (ns) | 1.685 | 2.302 | 1.695 | 3.006 |
-| wtran | restore after WWL down (ns) | 0.394 | 0.081 | 0.345 | 0.059 |
+| wm | wordline write margin (mV) | 642.7 | 404.4 | 612.6 | 471.1 |
+| wm | delivered WWL (V) | 1.464 | 1.210 | 1.434 | 1.437 |
+| wtran | write 1 before WWL falls (ns) | 1.047 | 1.385 | 1.035 | 1.112 |
+| wtran | write 0 before WWL falls (ns) | 1.372 | 1.601 | 1.196 | 1.174 |
+| wtran | WWL down before the falling edge (ns) | 1.683 | 2.300 | 1.683 | 3.012 |
+| wtran | restore after WWL down (ns) | 0.403 | 0.081 | 0.351 | 0.056 |
 | wtran | bits written and read back | 48 | 48 | 48 | 48 |
-| wtran | highest gate voltage (V) | 1.550 | 1.332 | 1.521 | **1.604** |
-| wtran | largest p+ forward bias (V) | 0.293 | 0.215 | 0.284 | 0.263 |
+| wtran | highest gate voltage (V) | 1.552 | 1.310 | 1.519 | 1.562 |
+| wtran | largest p+ forward bias (V) | 0.292 | 0.215 | 0.285 | 0.263 |
 | ratio | read current over 15 idle cells | 8.58e8 | 11290 | 8.58e8 | 18440 |
 | access | clock to Q at -20 C (ns) | 2.215 | 1.303 | 2.191 | 0.842 |
 | access | clock to Q at 100 C (ns) | 2.116 | 1.278 | 2.085 | 0.895 |
@@ -32,4 +32,4 @@ The benches cover every block: rnm the cell's latch, wm the cell with its row as
 | wake | SLEEP falling to correct data (cycles) | 1.269 | 1.159 | 1.266 | 1.113 |
 | wake | VDDP over VDD when ISO falls | 0.976 | 0.973 | 0.978 | 0.973 |
 
-The wtran, access and wake rows were run after the header went to 36 um; rnm, wm and ratio hold no header and were run before. Every block works at every crossing, and one figure misses its limit: the highest gate voltage at FF 1.32 V 100 C with worst-case capacitors is 1.604 V against 1.6 V. The boost capacitor is 10 % larger there than at the locked ff corner (best-case capacitors, 1.575 V in the CI run), and the wider header, which holds VDDP up through the kick, raised it from the 1.598 V of the 28 um header. The mend is a clamp that starts to conduct a little lower at fast and hot corners, checked against the write at SS and SF; it is listed in signoff/pending.
+The wm and wtran rows were run after the clamp switch went from 4 um to 8 um, the access and wake rows after the header went to 36 um, and rnm and ratio, which hold neither, before both. Every block works at every crossing and meets every limit. With the 4 um clamp switch the highest gate voltage at FF 1.32 V 100 C with worst-case capacitors was 1.604 V, over the 1.6 V limit, because the boost capacitor is 10 % larger there than at the locked ff corner and the 36 um header holds VDDP up through the kick. The wider switch pulls the clamp's diodes down sooner, so the clamp takes hold earlier and the figure is 1.562 V (doc/failures/boost-stress-worst-caps.md).
