@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan followed. Each finding below has the fix that the design carries, or the reason there is none, and the test or run that covers it with its result. "signoff run" is the CI run of ``signoff run signoff/smiora.toml`` on a clean clone; "signoff sim" is a single bench at one corner, run while designing. Every figure is from the schematic, except those of benches that hold the drawn array (access, ratio and the whole-macro benches), which simulate its extraction.
+The plan was reviewed before any design work, and a second review of the plan followed. Each finding below has the fix that the design carries, or the reason there is none, and the test or run that covers it with its result. "signoff run" is the CI run of ``signoff run signoff/smiora.toml`` on a clean clone of commit 76e5662 (2026-12-25), the run of the README's results; "signoff sim" is a single bench at one corner, run while designing. Every figure is from the schematic, except those of benches that hold the drawn array (access, ratio and the whole-macro benches), which simulate its extraction.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - The old row's wordline pulses at a rising edge while the address flip-flops change, and a complementary write to the next row flips its bits.
      - high
      - EN, WE, A and D pass through latches that are open while CLK is low. The latches also reopen only after CLKW falls, once every wordline is down (see the falling-edge note in doc/failures).
-     - function bench at every corner: rows of a walking one inverted on odd rows, so consecutive rows differ in 14 bits, then their inverse, and the peak of every unselected wordline. signoff run: unselected wordlines peaked at 0.028 to 0.065 VDD over the five corners (highest at fs) (limit 0.1 VDD), and every accepted access raised its wordline.
+     - function bench at every corner: rows of a walking one inverted on odd rows, so consecutive rows differ in 14 bits, then their inverse, and the peak of every unselected wordline. signoff run: unselected wordlines peaked at 0.026 to 0.062 VDD over the five corners (highest at fs) (limit 0.1 VDD), and every accepted access raised its wordline.
    * - O2
      - Q came back inverted.
      - high
@@ -69,17 +69,17 @@ First review
      - A 0.6 VDD cell-supply droop cannot give 50 mV of write margin at mean minus 6 sigma.
      - high
      - A droop held by the row assist while WAS or WWL is high, the n-well of L1 and L2 on VDDCELL, and a boosted WWL (doc/attempts/write_margin.md, attempt 3).
-     - wm at sf, 100 mismatch samples. signoff run: mean 431.4 mV, sigma 30.7 mV, mean minus 6 sigma 246.9 mV (limit 50 mV). The function bench writes every word at every corner.
+     - wm at sf, 100 mismatch samples. signoff run: mean 422.4 mV, sigma 30.8 mV, mean minus 6 sigma 237.4 mV (limit 50 mV). The function bench writes every word at every corner.
    * - B2
      - The write margin bench drove WWL from VDD while the macro drives it from VDDP.
      - medium
      - wm drives WWL at 0.95 VDD, and the function bench prints the lowest VDDP while any WWL is high.
-     - vddp_active row at every corner. signoff run: 0.956 to 0.970 VDD over the five corners (lowest at tt).
+     - vddp_active row at every corner. signoff run: 0.958 to 0.970 VDD over the five corners (lowest at fs).
    * - B3
      - CI closes only if a function run takes 10 minutes or less.
      - medium
      - Planted faults aim at short benches, every whole-macro bench sets minutes, and the function run's time is measured. The function bench stops CLK during its power-down.
-     - signoff run: the function run took 40.6 to 43.7 CPU-minutes a corner, and the whole of .ci/run 45.6 minutes on 8 cores, over the 10 minutes and the 30-minute aim. Not fixed (R5).
+     - signoff run: the function run took 25.8 to 27.9 CPU-minutes a corner, over the 10 minutes, and the whole of .ci/run 29.5 minutes on 8 cores, inside the 30-minute aim. Not fixed (R5).
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - Sweeping WBL for a write of 1 counts A2's threshold as margin, so cells that cannot be written pass the row.
      - high
      - The wm bench writes a 1 by sweeping WWL with WBL held at 0.95 VDD, and the margin is 0.95 VDD minus WWL at the flip. The case held further than stated: no static sweep sees the dynamic write of 1 at the slow NMOS corners, so the function bench at every corner is the real check.
-     - wm at sf, and function at every corner. signoff run: wm mean minus 6 sigma 246.9 mV at sf, function 768 of 768 bits at every corner. The wordline write margin of the boosted write takes the write of 1 as WWL swept with WBL driven, from the held droop, and its ranking of the transient's failures is rough (R2).
+     - wm at sf, and function at every corner. signoff run: wm mean minus 6 sigma 237.4 mV at sf, function 768 of 768 bits at every corner. The wordline write margin of the boosted write takes the write of 1 as WWL swept with WBL driven, from the held droop, and its ranking of the transient's failures is rough (R2).
    * - S2
      - An access refused by READY during power-down entry is still carried out.
      - high
@@ -126,25 +126,25 @@ The write path and the CI budget were revised after the first landing and review
    * - R1
      - The boost that SS needs is more than FF allows.
      - high
-     - The n-well of L1 and L2 is the row's VDDCELL, the droop is held while WAS or WWL is high, A2 is 0.5 um, and a clamp of three PMOS diodes limits the boosted rail at fast and hot corners, so the boost reaches about 1.55 V at SS 1.08 V -20 C and stays under 1.6 V at FF 1.32 V 100 C.
-     - wtran at ss (-20 C and 100 C) and sf, 30 mismatch samples each, and wstress at ff. signoff run: every sample wrote its 1s and 0s before WWL fell, the smallest spare of a write of 1 0.873 ns at ss and 0.857 ns at sf, 48 of 48 bits at each; the highest gate voltage of the boost, the WWL drivers and A2 1.575 V at ff (limit 1.6 V). At the crossing FF 1.32 V 100 C with worst-case capacitors it is 1.604 V with the 36 um header, over the limit (doc/crossings.md); listed in signoff/pending.
+     - The n-well of L1 and L2 is the row's VDDCELL, the droop is held while WAS or WWL is high, A2 is 0.5 um, and a clamp of three PMOS diodes, switched in by an 8 um PMOS, limits the boosted rail at fast and hot corners, so the boost reaches about 1.55 V at SS 1.08 V -20 C and stays under 1.6 V at FF 1.32 V 100 C.
+     - wtran at ss (-20 C and 100 C) and sf, 30 mismatch samples each, and wstress at ff. signoff run: every sample wrote its 1s and 0s before WWL fell, the smallest spare of a write of 1 0.851 ns at ss and 0.837 ns at sf, 48 of 48 bits at each; the highest gate voltage of the boost, the WWL drivers and A2 1.532 V at ff (limit 1.6 V). At the crossing FF 1.32 V 100 C with worst-case capacitors it was 1.604 V with a 4 um clamp switch, over the limit, and is 1.562 V with the 8 um switch (doc/crossings.md, doc/failures/boost-stress-worst-caps.md).
    * - R2
      - A wordline write margin taken with VDDCELL restored does not track the write.
      - high
      - The margin is taken with the row in its held droop (wm), and the restored state is never the margin's state.
-     - R2 study: benches/wm.sp and benches/wslice.sp in plain ngspice at SF 1.08 V -20 C on the same 30 mismatch seeds, once as designed and once with the boost capacitor cut to 81 um2 so that some samples fail; the harness that paired the seeds was a scratch script and is not committed. As designed no sample failed, and the sample with the least time to spare writing a 1 had the lowest write-1 margin (rank correlation of margin and spare time 0.56 for writing 1, 0.37 for writing 0). With the smaller capacitor 17 of 30 samples failed to write a 1 in time; 14 of the 17 lowest write-1 margins were failures, and the failures' margins (217 to 327 mV) overlapped those of the samples that wrote (267 to 341 mV). The definition was adopted, and the rough ranking is listed in signoff/pending. wm at sf in the signoff run: mean 431.4 mV, sigma 30.7 mV, mean minus 6 sigma 246.9 mV (limit 50 mV).
+     - R2 study: benches/wm.sp and benches/wslice.sp in plain ngspice at SF 1.08 V -20 C on the same 30 mismatch seeds, once as designed and once with the boost capacitor cut to 81 um2 so that some samples fail; the harness that paired the seeds was a scratch script and is not committed. As designed no sample failed, and the sample with the least time to spare writing a 1 had the lowest write-1 margin (rank correlation of margin and spare time 0.56 for writing 1, 0.37 for writing 0). With the smaller capacitor 17 of 30 samples failed to write a 1 in time; 14 of the 17 lowest write-1 margins were failures, and the failures' margins (217 to 327 mV) overlapped those of the samples that wrote (267 to 341 mV). The definition was adopted, and the rough ranking is listed in signoff/pending. wm at sf in the signoff run: mean 422.4 mV, sigma 30.8 mV, mean minus 6 sigma 237.4 mV (limit 50 mV).
    * - R3
      - At SS 100 C the restore arrives as WWL falls, and writes of 0 fail.
      - high
      - The write is one self-timed pulse of five delay cells from the rising edge. WAS rises one delay cell before WWL and falls one delay cell after it, and the assist also holds the droop while WWL is high, so the restore follows WWL down.
-     - wtran at ss -20 C and 100 C with 30 mismatch samples, and a write of 0 in every crossing run (doc/crossings.md). signoff run: WWL down at least 1.302 ns before the falling edge (limit 1 ns), the restore starting at least 0.280 ns after WWL is down and ending at least 5.611 ns before the next rising edge, and every write of 0 landing with at least 0.986 ns to spare.
+     - wtran at ss -20 C and 100 C with 30 mismatch samples, and a write of 0 in every crossing run (doc/crossings.md). signoff run: WWL down at least 1.301 ns before the falling edge (limit 1 ns), the restore starting at least 0.281 ns after WWL is down and ending at least 5.639 ns before the next rising edge, and every write of 0 landing with at least 0.985 ns to spare.
    * - R4
      - A boosted node's well on the unselected wordline forward-biases the driver.
      - medium
      - The WWL decoders (NAND3 and driver) run from the boosted rail VBST with their n-wells on it, so an unselected driver's gate rises with the rail; every other boost device has its well at its highest p+ node, and the cell well's bounded forward bias is the only exception.
-     - wstress at ff prints the largest p+ to n-well forward bias from node voltages, and the function bench at every corner the peak of every unselected wordline, boosted or not. signoff run: largest forward bias 0.274 V (limit 0.4 V, the cell well's); unselected wordlines peaked at 0.028 to 0.065 VDD over the five corners (highest at fs).
+     - wstress at ff prints the largest p+ to n-well forward bias from node voltages, and the function bench at every corner the peak of every unselected wordline, boosted or not. signoff run: largest forward bias 0.278 V (limit 0.4 V, the cell well's); unselected wordlines peaked at 0.026 to 0.062 VDD over the five corners (highest at fs).
    * - R5
      - The CI budget was already exceeded by the measured run.
      - medium
-     - The cost of a cycle was measured (doc/ci-time.md), the wake-up write rides on the function bench, CLK is a pulse source, every macro bench ends one cycle after its last access, and the hazards ride on the function bench at every corner, so the hazards bench went.
-     - signoff run: 292.9 CPU-minutes summed over every bench, and the longest run 43.7 minutes (function at ff) (README). Not met: the function bench alone needs 40.6 to 43.7 CPU-minutes a corner. Options checked against the figures at ss (doc/ci-time.md) save at most about 15 % of a function run and move the access time by up to 45 ps, so none is kept. Listed in signoff/pending.
+     - The cost of a cycle was measured (doc/ci-time.md), the wake-up write rides on the function bench, CLK is a pulse source, every macro bench ends one cycle after its last access, and the hazards ride on the function bench at every corner, so the hazards bench went. The function and power benches run with looser truncation, and the power bench measures 8 cycles instead of 20.
+     - signoff run: 194.0 CPU-minutes summed over every bench (limit 180), and the longest run 27.9 minutes (function at ss, limit 20) (README); the previous CI run took 292.9, part of the difference being the machine's load. trtol = 20, abstol = 1e-10 and vntol = 1e-4 are kept for the function and power benches, whose figures agree with the default run at ss and which they make 18 % and 15 % cheaper; the access and wake benches keep the defaults, because trtol = 20 moved the access time by up to 45 ps (doc/ci-time.md). Not met after three attempts (doc/attempts/ci-budget.md): a function run costs its 4918 transistors times its Newton iterations, and no checked lever halves either. Listed in signoff/pending.

@@ -35,18 +35,18 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
 
 ## Results
 
-The figures are from one run of `.ci/run` on a clean clone of commit 7b56391 (2026-12-24), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF OPEN for smiora (what is open is only the parts not built yet, listed in signoff/pending) and SIGNOFF PASS for sm_array. The commits after it add the records and these results to the docs and a `rusage` line to the wm, rnm and ratio decks; the whole CI was not run again for them. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro.
+The figures are from one run of `.ci/run` on a clean clone of commit 76e5662 (2026-12-25), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF OPEN for smiora (what is open is only the parts not built yet, listed in signoff/pending) and SIGNOFF PASS for sm_array. The commit after it adds these results and the CPU-time records to the docs and the reason of the CPU-budget row in signoff/pending, and changes no design, bench or test; the whole CI was not run again for it. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Function: unique rows, their inverse, power-down, wake-up | at least 768 bits | 768 at every corner | every corner | extracted |
 | Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | 2.215 ns at -20 C, 2.116 ns at 100 C | ss | extracted |
 | Read noise margin, mean minus 6 sigma | at least 80 mV | 257.4 mV (mean 368.4, sigma 18.5, 100 samples) | fs | schematic |
-| Write margin, mean minus 6 sigma | at least 50 mV | 246.9 mV (mean 431.4, sigma 30.7, 100 samples) | sf | schematic |
+| Write margin, mean minus 6 sigma | at least 50 mV | 237.4 mV (mean 422.4, sigma 30.8, 100 samples) | sf | schematic |
 | Read current over 15 idle cells' leakage | at least 100 | 18440 | ff | extracted |
 | Power-down current | at most 1000 nA (stretch 400 nA) | 909.6 nA (stretch not met) | ff | extracted |
 | Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.269 cycles | ss | extracted |
-| Active power, alternating reads and writes | at most 500 uW | 275.2 uW | tt | extracted |
+| Active power, alternating reads and writes | at most 500 uW | 269.1 uW (8 measured cycles) | tt | extracted |
 | Model read access against the transistors | at most 10 % | not built yet | | |
 | Sequencer bench, slack and routing | 0 failures, slack at least 0, no violation | not built yet | | |
 
@@ -54,20 +54,20 @@ The project's own rows in the same run:
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Write of 1 before WWL falls, 30 samples | at least 0 ns to spare | 0.873 ns (ss, -20 C and 100 C), 0.857 ns (sf) | ss, sf | schematic row slice |
-| Write of 0 before WWL falls, 30 samples | at least 0 ns to spare | 0.986 ns (ss), 1.342 ns (sf) | ss, sf | schematic row slice |
-| WWL down before the falling edge | at least 1 ns | 1.302 ns | ss | schematic row slice |
-| Highest gate voltage of the boosted path | at most 1.6 V | 1.575 V | ff | schematic row slice |
-| Largest p+ to n-well forward bias | at most 0.4 V | 0.274 V | ff | schematic row slice |
-| Unselected wordline peak, over VDD | at most 0.1 | 0.028 to 0.065 VDD over the five corners (highest at fs) | every corner | extracted |
+| Write of 1 before WWL falls, 30 samples | at least 0 ns to spare | 0.851 ns (ss, -20 C and 100 C), 0.837 ns (sf) | ss, sf | schematic row slice |
+| Write of 0 before WWL falls, 30 samples | at least 0 ns to spare | 0.985 ns (ss), 1.343 ns (sf) | ss, sf | schematic row slice |
+| WWL down before the falling edge | at least 1 ns | 1.301 ns | ss | schematic row slice |
+| Highest gate voltage of the boosted path | at most 1.6 V | 1.532 V | ff | schematic row slice |
+| Largest p+ to n-well forward bias | at most 0.4 V | 0.278 V | ff | schematic row slice |
+| Unselected wordline peak, over VDD | at most 0.1 | 0.026 to 0.062 VDD over the five corners (highest at fs) | every corner | extracted |
 | Lowest precharged RBL reading 1, over VDD | at least 0.9 | 0.9993 | every corner | extracted |
 | Stray Q crossings, wordlines missing | 0 | 0 and 0 at every corner | every corner | extracted |
-| Lowest VDDP under a write wordline, over VDD | at least 0.95 | 0.956 to 0.970 VDD over the five corners (lowest at tt) | every corner | extracted |
+| Lowest VDDP under a write wordline, over VDD | at least 0.95 | 0.958 to 0.970 VDD over the five corners (lowest at fs) | every corner | extracted |
 | The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | 0.962 to 0.977 VDD over the five corners (lowest at ff); 16 bits at every corner | every corner | extracted |
 | VDDP over VDD when ISO falls at wake-up | at least 0.95 | 0.976 | ss | extracted |
 | The drawn array: KLayout DRC, netgen LVS, our count of LU.b and wide-metal spacing | 0 errors, match, 0 | 0, match (2400 devices), 0 | | layout |
 
-Records outside CI, each with its command: the settled power-down current and the current during power-down entry, and the wake-up with SLEEP falling just after a falling edge (doc/records.md); every block's shortest bench at the crossings of the specification's ranges (doc/crossings.md), where every block works but the highest gate voltage of the boosted path at FF 1.32 V 100 C with worst-case capacitors is 1.604 V, over the 1.6 V limit (listed in signoff/pending, doc/failures/boost-stress-worst-caps.md).
+Records outside CI, each with its command: the settled power-down current and the current during power-down entry, and the wake-up with SLEEP falling just after a falling edge (doc/records.md); every block's shortest bench at the crossings of the specification's ranges (doc/crossings.md), where every block works and meets its rows; the highest gate voltage of the boosted path at FF 1.32 V 100 C with worst-case capacitors is 1.562 V with the 8 um clamp switch (it was 1.604 V with the 4 um switch, doc/failures/boost-stress-worst-caps.md).
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -77,19 +77,19 @@ From ngspice's rusage ("Total analysis time") in the same CI run, summed over ea
 
 | Bench | Runs | CPU minutes, summed | Longest run (minutes) |
 |---|---|---|---|
-| function (every corner) | 5 | 210.0 | 43.7 (ff) |
-| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 40.0 | 0.8 |
-| power (tt) | 1 | 15.0 | 15.0 |
-| pdcur (ff) | 1 | 8.7 | 8.7 |
-| wm (sf, 100 samples) | 100 | 7.3 * | 0.2 |
-| access (ss, -20 C and 100 C) | 2 | 6.2 | 3.2 |
-| wake (ss) | 1 | 3.7 | 3.7 |
-| rnm (fs, 100 samples) | 100 | 0.9 * | 0.02 |
-| wstress (ff), and again for the planted fault | 2 | 0.9 | 0.4 |
-| ratio (ff), in both configurations | 2 | 0.3 * | 0.14 |
-| Sum | | 292.9 | |
+| function (every corner) | 5 | 135.2 | 27.9 (ss) |
+| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 36.2 | 0.5 |
+| power (tt) | 1 | 5.4 | 5.4 |
+| wm (sf, 100 samples) | 100 | 5.2 | 0.1 |
+| pdcur (ff) | 1 | 4.3 | 4.3 |
+| access (ss, -20 C and 100 C) | 2 | 4.0 | 2.0 |
+| wake (ss) | 1 | 2.4 | 2.4 |
+| wstress (ff), and again for the planted fault | 2 | 0.8 | 0.4 |
+| rnm (fs, 100 samples) | 100 | 0.3 | 0.003 |
+| ratio (ff), in smiora and in sm_array | 2 | 0.2 | 0.13 |
+| Sum | | 194.0 | |
 
-Not met: the sum is 292.9 minutes against 180, and every function run is over 20 minutes (listed in signoff/pending, doc/ci-time.md). The figures marked * are from `signoff sim signoff/smiora.toml BENCH --corner C` on the same design, because the CI run's wm, rnm and ratio decks did not call `rusage`; they do now, with no other change.
+Not met: the sum is 194.0 minutes against 180, and every function run is over 20 minutes (listed in signoff/pending, with three attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). The previous CI run, of commit 7b56391, took 292.9 CPU-minutes; part of the fall is the machine's load, since the power-down run took 8.7 CPU-minutes there and 4.3 here with its deck unchanged but for the clamp switch.
 
 ## Ports
 
@@ -131,7 +131,7 @@ make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The records outside CI run with `make pdcur-settled` and `make wake-late`, and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`.
 
-The whole of `.ci/run` took 2739 s (45.6 minutes) on 8 cores in the CI run under Results, over the 30 minutes aimed at; each bench's CPU time is under Results.
+The whole of `.ci/run` took 1768 s (29.5 minutes) on 8 cores in the CI run under Results, inside the 30 minutes aimed at; each bench's CPU time is under Results.
 
 ## Files
 

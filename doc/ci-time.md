@@ -107,4 +107,7 @@ Every whole-macro run starts from an operating point with the .ic states of the 
 
 ## The budget now
 
-In the CI run of commit 7b56391 (README) the benches took 292.9 CPU-minutes in sum, and the function bench 40.6 to 43.7 CPU-minutes a corner, 210 minutes over its five corners; the whole of `.ci/run` took 45.6 minutes on 8 cores. Merging the hazards into the function bench took away 42 cycles at three corners. The budget is still an open item in signoff/pending. What is left is the cost of a function cycle itself (about 28 CPU-seconds at ss in that run, 41.3 minutes over 88 edges), which no solver option checked here halves: fewer simulated cycles are not allowed by the function row, which counts 768 bits read, and the next lever measured here is the operating point with the .ic states, 78 s of every whole-macro run.
+In the CI run of commit 76e5662 (README, 2026-12-25) the benches took 194.0 CPU-minutes in sum, against 292.9 in the CI run of commit 7b56391. The function bench took 25.8 to 27.9 CPU-minutes a corner (27.9 at ss), 135.2 over its five corners, and the other benches 58.8; the whole of `.ci/run` took 29.5 minutes on 8 cores. Part of the fall is the machine's load and not the design or the benches: the power-down run, whose macro changed only in the clamp switch's width, took 8.7 CPU-minutes in the first run and 4.3 in the second, and the access runs 6.2 and 4.0. The options above save 18 % of a function run when both are measured side by side.
+
+The budget is still not met: the sum is 14 minutes over 180, and every function run is over 20 minutes. It stays open in signoff/pending, with its three attempts in doc/attempts/ci-budget.md. The whole CI was not run on a 2-core machine; at 194 CPU-minutes its benches alone would take about 97 minutes of the 120-minute stop there.
+

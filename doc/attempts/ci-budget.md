@@ -6,12 +6,12 @@ CI must land on a 2-core machine inside a 120-minute stop, so the benches are he
 |---|---|---|---|
 | 1 | Merges: the wake-up write and the hazards ride on the function bench, the wakewrite and hazards benches went, CLK stops for one cycle instead of three, every whole-macro bench ends one cycle after its last access, and the settled power-down run left CI | 40.6 to 43.7 CPU-minutes a corner | 292.9 CPU-minutes |
 | 2 | Solver options (trtol = 20, with and without chgtol = 1e-13) checked against the access and wake figures at ss | not taken: the access time moved by up to 45 ps, and the function transient was about 15 % shorter | unchanged |
-| 3 | A profile of the function run. trtol = 20, abstol = 1e-10 and vntol = 1e-4 for the function and power benches only, checked against the default run at ss, and a power bench of 8 measured cycles instead of 20 | ATTEMPT3_FUNCTION | ATTEMPT3_SUM |
+| 3 | A profile of the function run. trtol = 20, abstol = 1e-10 and vntol = 1e-4 for the function and power benches only, checked against the default run at ss, and a power bench of 8 measured cycles instead of 20 | 25.8 to 27.9 CPU-minutes a corner (27.9 at ss) | 194.0 CPU-minutes |
 
-The figures of attempt 1 are from the CI run of commit 7b56391, those of attempt 2 from `signoff sim signoff/smiora.toml BENCH --corner ss` in copies of the project, and those of attempt 3 from ATTEMPT3_RUN.
+The figures of attempt 1 are from the CI run of commit 7b56391, those of attempt 2 from `signoff sim signoff/smiora.toml BENCH --corner ss` in copies of the project, and those of attempt 3 from the CI run of commit 76e5662 (`.ci/run` on a clean clone, 2026-12-25). The CPU time of a run moves with the load on the machine: the power-down run, whose macro changed only in the clamp switch's width, took 8.7 CPU-minutes in the first of those CI runs and 4.3 in the second, so only part of the fall from attempt 1 to attempt 3 is the options' (18 % of a function run at ss, measured side by side in doc/ci-time.md).
 
 ## Why the budget is out of reach
 
-A function run costs its transistor count times its Newton iterations. The deck holds 4918 PSP transistors (the array alone 2400), and at ss it takes about 48000 transient iterations with the kept options, about 550 a cycle, at about 7 us for each transistor evaluated. That is 4918 x 48000 x 7 us, about 28 minutes of device evaluation for one corner, and 2.5 hours for the five. The other benches need about 70 CPU-minutes, so the function bench would have to take under 22 minutes a corner for the sum, and under 20 for the per-run cap.
+A function run costs its transistor count times its Newton iterations. The deck holds 4918 PSP transistors (the array alone 2400), and at ss it takes about 48000 transient iterations with the kept options, about 550 a cycle, at about 7 us for each transistor evaluated. That is 4918 x 48000 x 7 us, about 28 minutes of device evaluation for one corner, and 2.3 hours for the five; the CI run of attempt 3 measured 27.9 CPU-minutes at ss and 135.2 over the five. The other benches took 58.8 CPU-minutes in the CI run of attempt 3, so the function bench would have to take under 24 minutes a corner for the sum, and under 20 for the per-run cap.
 
 No lever measured here halves a run. The looser options save 18 %, and the 0.2 ns largest step moves a wordline edge by 224 ps. The function row forbids fewer cycles, and the plan loads Q with a kit flip-flop. The operating point with the .ic states is about a minute of each run. What would meet the budget is a cheaper transistor evaluation or fewer transistors in the function deck, for example an array reduced to the rows and columns the bench touches, which the function row, counting bits of the whole macro, does not allow as it stands.

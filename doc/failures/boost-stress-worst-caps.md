@@ -18,5 +18,6 @@ MCS went from 4 um to 8 um (ng 4). The clamp now takes hold earlier in the kick 
 | Highest gate voltage, wstress at ff | 1.575 V | 1.532 V |
 | Least time to spare for a write of 1, wtran at ss (-20 C and 100 C, 30 samples each) | 0.873 ns | 0.851 ns |
 | Least time to spare for a write of 1, wtran at sf (30 samples) | 0.857 ns | 0.837 ns |
+| Write margin, mean minus 6 sigma, wm at sf (100 samples) | 246.9 mV | 237.4 mV |
 
-The 8 um figures are from `signoff sim signoff/smiora.toml wstress --corner ff`, `signoff sim signoff/smiora.toml wtran --corner ss` and `--corner sf`, and the crossing command above. The 4 um figures are from the CI run of commit 7b56391. The slow corners lose about 20 ps of the write of 1 and keep every bit. The planted fault with MCS's gate on KB still reads 1.803 V at ff. The CI run in the README gives the figures of the landed design.
+The 8 um figures are from `signoff sim signoff/smiora.toml wstress --corner ff`, `signoff sim signoff/smiora.toml wtran --corner ss` and `--corner sf`, and the crossing command above, and the write margin from the CI run of commit 76e5662. The 4 um figures are from the CI run of commit 7b56391. The slow corners lose about 20 ps of the write of 1 and keep every bit, and the write margin loses 9.5 mV of its 187 mV over the limit, since the wider switch clamps the delivered WWL a little harder. The planted fault with MCS's gate on KB still reads 1.803 V at ff. The CI run in the README gives the figures of the landed design.
