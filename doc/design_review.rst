@@ -126,7 +126,7 @@ The write path and the CI budget were revised after the first landing and review
    * - R1
      - The boost that SS needs is more than FF allows.
      - high
-     - The n-well of L1 and L2 is the row's VDDCELL, the droop is held while WAS or WWL is high, A2 is 0.5 um, and a clamp of three PMOS diodes, switched in by an 8 um PMOS, limits the boosted rail at fast and hot corners, so the boost reaches about 1.55 V at SS 1.08 V -20 C and stays under 1.6 V at FF 1.32 V 100 C.
+     - The n-well of L1 and L2 is the row's VDDCELL, the droop is held while WAS or WWL is high, A2 is 0.5 um, and a clamp of three PMOS diodes, switched in by an 8 um NMOS, limits the boosted rail at fast and hot corners, so the boost reaches about 1.55 V at SS 1.08 V -20 C and stays under 1.6 V at FF 1.32 V 100 C.
      - wtran at ss (-20 C and 100 C) and sf, 30 mismatch samples each, and wstress at ff. signoff run: every sample wrote its 1s and 0s before WWL fell, the smallest spare of a write of 1 0.851 ns at ss and 0.837 ns at sf, 48 of 48 bits at each; the highest gate voltage of the boost, the WWL drivers and A2 1.532 V at ff (limit 1.6 V). At the crossing FF 1.32 V 100 C with worst-case capacitors it was 1.604 V with a 4 um clamp switch, over the limit, and is 1.562 V with the 8 um switch (doc/crossings.md, doc/failures/boost-stress-worst-caps.md).
    * - R2
      - A wordline write margin taken with VDDCELL restored does not track the write.
