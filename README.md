@@ -140,6 +140,7 @@ The whole of `.ci/run` took 1768 s (29.5 minutes) on 8 cores in the CI run under
 | xschem/ | Leaf cells: sm_bitcell, sm_rowassist, sm_wwlboost, sm_precharge, sm_sense, sm_wdrv, sm_wldec, sm_header |
 | spice/ | sm_array, sm_rowdec, sm_ctrl and the top level smiora, typed out by scripts/gen_netlists.py |
 | rtl/ | The sequencer sm_seq, synthesised by scripts/synth_seq.tcl and converted to SPICE by scripts/verilog_to_spice.py |
+| flow/sm_seq/ | The sequencer's configuration, constraints and slack report for the stock OpenROAD flow, run by scripts/seqflow.py (`make seqflow`, doc/seqflow.md) |
 | scripts/draw_array.tcl | The drawn array core sm_array (bit cell, precharge, tap columns), run by Magic with `make layout` |
 | scripts/kitrules.py | Our own count of LU.b and wide-metal spacing violations in the array's GDS |
 | benches/ | ngspice decks. The whole-macro decks are typed out by scripts/gen_benches.py and the row-slice write deck by scripts/gen_slice.py |
