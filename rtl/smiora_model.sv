@@ -18,15 +18,12 @@ module smiora_model #(
     parameter real i_keeper_ua = 1.9,
     parameter real v_trip_v = 0.78,
 
-    // Sense and Q stage: from the RBL trip with the latch open (a 0), and from the latch
-    // opening with the sense output already settled (a 0 that tripped early, or a 1)
+    // Sense inverter from the RBL trip to SO, the latch enable, and the Q stage from the
+    // later of SO and the latch opening (a 0) or from the latch opening alone (a 1)
+    parameter real t_sense_ns = 0.1,
     parameter real t_len_ns = 0.8,
-    parameter real t_trip_q_fall_ns = 0.3,
-    parameter real t_len_q_fall_ns = 0.3,
-    parameter real t_len_q_rise_ns = 0.3,
-
-    // Q clamp at ISO
-    parameter real t_clamp_ns = 0.2
+    parameter real t_q_fall_ns = 0.3,
+    parameter real t_q_rise_ns = 0.3
 ) (
     input  logic        CLK,
     input  logic        EN,
@@ -54,24 +51,28 @@ module smiora_model #(
 
     // Clock edge to Q for a bit that falls (reads 0) or rises (reads 1)
     function automatic real fall_ns(input real decode_ns);
-        real trip_path, latch_path;
-        trip_path = decode_ns + rbl_discharge_ns() + t_trip_q_fall_ns;
-        latch_path = t_len_ns + t_len_q_fall_ns;
-        return trip_path > latch_path ? trip_path : latch_path;
+        real sense_out_ns;
+        sense_out_ns = decode_ns + rbl_discharge_ns() + t_sense_ns;
+        return (sense_out_ns > t_len_ns ? sense_out_ns : t_len_ns) + t_q_fall_ns;
     endfunction
 
     function automatic real rise_ns();
-        return t_len_ns + t_len_q_rise_ns;
+        return t_len_ns + t_q_rise_ns;
     endfunction
 
     logic [15:0] memory [16];
-    logic [15:0] q_value;
+    logic [15:0] q_value, q_latched;
+    int          reads = 0, clamps = 0;
     real         decode_ns;
     real         q_fall_ns, q_rise_ns;
 
+    // A bit of a read arrives at the Q latch as {read number, clamps so far, value}. The read
+    // number makes every arrival an event, and the clamp count drops a read that ISO overtook.
+    logic [64:0] arrival [16];
+
     initial begin
-        Q = '0;
         q_value = '0;
+        q_latched = '0;
         if (i_cell_ua <= i_keeper_ua)
             $fatal(1, "smiora_model: the keeper (%g uA) holds the read current (%g uA)",
                    i_keeper_ua, i_cell_ua);
@@ -86,22 +87,33 @@ module smiora_model #(
                 decode_ns = iso ? t_decode_wake_ns : t_decode_ns;
                 q_fall_ns = fall_ns(decode_ns);
                 q_rise_ns = rise_ns();
+                reads++;
                 for (int bit_index = 0; bit_index < 16; bit_index++) begin
                     if (memory[A][bit_index] !== q_value[bit_index])
-                        Q[bit_index] <= #(memory[A][bit_index] ? q_rise_ns : q_fall_ns)
-                                        memory[A][bit_index];
+                        arrival[bit_index] <= #(memory[A][bit_index] ? q_rise_ns : q_fall_ns)
+                                              {reads[31:0], clamps[31:0], memory[A][bit_index]};
                 end
                 q_value = memory[A];
             end else begin
-                Q <= 'x;
+                q_latched = 'x;
             end
         end
     end
 
-    // Q is clamped low while ISO is high, and the next read starts from 0
+    for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : q_bits
+        always @(arrival[bit_index])
+            if (arrival[bit_index][32:1] == clamps[31:0])
+                q_latched[bit_index] = arrival[bit_index][0];
+    end
+
+    // ISO clamps Q low and resets the sense latches, so the first read after wake-up starts
+    // from 0
     always @(posedge iso) begin
-        Q <= #(t_clamp_ns) '0;
+        clamps++;
+        q_latched = '0;
         q_value = '0;
     end
+
+    assign Q = iso ? '0 : q_latched;
 
 endmodule

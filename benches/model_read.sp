@@ -1,0 +1,199 @@
+Smiora model block: read path of row 15 and column 15, from CLK to Q15
+
+* The model bench writes the three includes into its run folder: the corner's models, the
+* project's cells and the kit's, and row 15 with column 15 cut from the extracted array
+.include model_header.spice
+.include model_cells.spice
+.include model_cut.spice
+
+.option reltol=1e-3 method=trap
+
+* supplies: the macro through 1 ohm, the bench drivers apart
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd 1
+vdrive vdrive 0 {vdd}
+
+* clock through 100 ohm into a kit buffer, first rising edge at 5 ns
+vclk clk_source 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 4.9n 10n)
+rclk clk_source clk_in 100
+xclkbuf clk clk_in vdrive 0 sg13g2_buf_8
+xclkcap clk_in 0 cparasitic c=2f
+
+* the sequencer wakes the periphery: reset into the asleep state, SLEEP low before the
+* falling edge at 10 ns (R0), ISO down after the rising edge at 15 ns (R1)
+vseq vddc 0 {vdd}
+vrst_n rst_n_source 0 pwl(0 0 6n 0 6.1n {vdd})
+rrst_n rst_n_source rst_n_in 100
+xbuf_rst_n rst_n rst_n_in vdrive 0 sg13g2_buf_2
+vsleep sleep_source 0 pwl(0 {vdd} 6n {vdd} 6.1n 0)
+rsleep sleep_source sleep_in 100
+xbuf_sleep sleep sleep_in vdrive 0 sg13g2_buf_2
+xseq clk rst_n sleep ready asleep iso0 hdr_off vddc 0 sm_seq
+xisobuf iso iso0 vdd 0 sg13g2_buf_4
+xcw_iso iso 0 cparasitic c=60f
+
+* reads: row 15 at R1 (15 ns), row 14 at 25 ns, row 15 at 35 ns
+ven en_source 0 pwl(0 0 6n 0 6.1n {vdd})
+ren en_source en_in 100
+xbuf_en en en_in vdrive 0 sg13g2_buf_2
+va0 a0_source 0 pwl(0 {vdd} 16n {vdd} 16.1n 0 26n 0 26.1n {vdd})
+ra0 a0_source a0_in 100
+xbuf_a0 a0 a0_in vdrive 0 sg13g2_buf_2
+xbuf_a1 a1 vdrive vdrive 0 sg13g2_buf_2
+xbuf_a2 a2 vdrive vdrive 0 sg13g2_buf_2
+xbuf_a3 a3 vdrive vdrive 0 sg13g2_buf_2
+xbuf_we we 0 vdrive 0 sg13g2_buf_2
+xbuf_d d 0 vdrive 0 sg13g2_buf_2
+
+* periphery on VDDP behind the header
+xheader hdr_off vddp vdd 0 sm_header
+xctrl clk en we a0 a1 a2 a3 d d d d d d d d d d d d d d d d ready iso
++ al0 al0b al1 al1b al2 al2b al3 al3b
++ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
++ rden wren waen pcreq len vddp 0 sm_ctrl
+xrowdec al0 al0b al1 al1b al2 al2b al3 al3b rden wren waen iso
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ was0 was1 was2 was3 was4 was5 was6 was7 was8 was9 was10 was11 was12 was13 was14 was15
++ vddp 0 sm_rowdec
+
+* row assists and write drivers
+xassist0 was0 wwl0 vddcell0 vdd 0 sm_rowassist
+xassist1 was1 wwl1 vddcell1 vdd 0 sm_rowassist
+xassist2 was2 wwl2 vddcell2 vdd 0 sm_rowassist
+xassist3 was3 wwl3 vddcell3 vdd 0 sm_rowassist
+xassist4 was4 wwl4 vddcell4 vdd 0 sm_rowassist
+xassist5 was5 wwl5 vddcell5 vdd 0 sm_rowassist
+xassist6 was6 wwl6 vddcell6 vdd 0 sm_rowassist
+xassist7 was7 wwl7 vddcell7 vdd 0 sm_rowassist
+xassist8 was8 wwl8 vddcell8 vdd 0 sm_rowassist
+xassist9 was9 wwl9 vddcell9 vdd 0 sm_rowassist
+xassist10 was10 wwl10 vddcell10 vdd 0 sm_rowassist
+xassist11 was11 wwl11 vddcell11 vdd 0 sm_rowassist
+xassist12 was12 wwl12 vddcell12 vdd 0 sm_rowassist
+xassist13 was13 wwl13 vddcell13 vdd 0 sm_rowassist
+xassist14 was14 wwl14 vddcell14 vdd 0 sm_rowassist
+xassist15 was15 wwl15 vddcell15 vdd 0 sm_rowassist
+xwdrv0 dl0 wbl0 vddp 0 sm_wdrv
+xwdrv1 dl1 wbl1 vddp 0 sm_wdrv
+xwdrv2 dl2 wbl2 vddp 0 sm_wdrv
+xwdrv3 dl3 wbl3 vddp 0 sm_wdrv
+xwdrv4 dl4 wbl4 vddp 0 sm_wdrv
+xwdrv5 dl5 wbl5 vddp 0 sm_wdrv
+xwdrv6 dl6 wbl6 vddp 0 sm_wdrv
+xwdrv7 dl7 wbl7 vddp 0 sm_wdrv
+xwdrv8 dl8 wbl8 vddp 0 sm_wdrv
+xwdrv9 dl9 wbl9 vddp 0 sm_wdrv
+xwdrv10 dl10 wbl10 vddp 0 sm_wdrv
+xwdrv11 dl11 wbl11 vddp 0 sm_wdrv
+xwdrv12 dl12 wbl12 vddp 0 sm_wdrv
+xwdrv13 dl13 wbl13 vddp 0 sm_wdrv
+xwdrv14 dl14 wbl14 vddp 0 sm_wdrv
+xwdrv15 dl15 wbl15 vddp 0 sm_wdrv
+
+* row 15 and column 15 of the array; the other bitlines sit at VDD, where their precharge holds them
+xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vddcell0 vddcell1 vddcell2 vddcell3 vddcell4 vddcell5 vddcell6 vddcell7
++ vddcell8 vddcell9 vddcell10 vddcell11 vddcell12 vddcell13 vddcell14 vddcell15
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rbl15
++ so0 so1 so2 so3 so4 so5 so6 so7 so8 so9 so10 so11 so12 so13 so14 so15
++ pcreq iso vdd 0 sm_array_cut
+
+* sense: the latch enable sees all 16 columns
+xsense0 vdd len iso so0 q0 vddp 0 sm_sense
+xsense1 vdd len iso so1 q1 vddp 0 sm_sense
+xsense2 vdd len iso so2 q2 vddp 0 sm_sense
+xsense3 vdd len iso so3 q3 vddp 0 sm_sense
+xsense4 vdd len iso so4 q4 vddp 0 sm_sense
+xsense5 vdd len iso so5 q5 vddp 0 sm_sense
+xsense6 vdd len iso so6 q6 vddp 0 sm_sense
+xsense7 vdd len iso so7 q7 vddp 0 sm_sense
+xsense8 vdd len iso so8 q8 vddp 0 sm_sense
+xsense9 vdd len iso so9 q9 vddp 0 sm_sense
+xsense10 vdd len iso so10 q10 vddp 0 sm_sense
+xsense11 vdd len iso so11 q11 vddp 0 sm_sense
+xsense12 vdd len iso so12 q12 vddp 0 sm_sense
+xsense13 vdd len iso so13 q13 vddp 0 sm_sense
+xsense14 vdd len iso so14 q14 vddp 0 sm_sense
+xsense15 rbl15 len iso so15 q15 vddp 0 sm_sense
+
+* Q load: 10 fF and a kit flip-flop on each bit, as in the access bench
+xcq0 q0 0 cparasitic c=10f
+xff0 qf0 clk q0 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq1 q1 0 cparasitic c=10f
+xff1 qf1 clk q1 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq2 q2 0 cparasitic c=10f
+xff2 qf2 clk q2 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq3 q3 0 cparasitic c=10f
+xff3 qf3 clk q3 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq4 q4 0 cparasitic c=10f
+xff4 qf4 clk q4 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq5 q5 0 cparasitic c=10f
+xff5 qf5 clk q5 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq6 q6 0 cparasitic c=10f
+xff6 qf6 clk q6 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq7 q7 0 cparasitic c=10f
+xff7 qf7 clk q7 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq8 q8 0 cparasitic c=10f
+xff8 qf8 clk q8 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq9 q9 0 cparasitic c=10f
+xff9 qf9 clk q9 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq10 q10 0 cparasitic c=10f
+xff10 qf10 clk q10 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq11 q11 0 cparasitic c=10f
+xff11 qf11 clk q11 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq12 q12 0 cparasitic c=10f
+xff12 qf12 clk q12 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq13 q13 0 cparasitic c=10f
+xff13 qf13 clk q13 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq14 q14 0 cparasitic c=10f
+xff14 qf14 clk q14 vdrive vdrive 0 sg13g2_dfrbpq_1
+xcq15 q15 0 cparasitic c=10f
+xff15 qf15 clk q15 vdrive vdrive 0 sg13g2_dfrbpq_1
+
+* VDDP discharged, and the cells of the cut: column 15 holds 1 but for row 15, and row 15 holds 0
+.ic v(vddp)=0
+.ic v(xarray.xcell_0_15_q)={vdd} v(xarray.xcell_0_15_qb)=0
+.ic v(xarray.xcell_1_15_q)={vdd} v(xarray.xcell_1_15_qb)=0
+.ic v(xarray.xcell_2_15_q)={vdd} v(xarray.xcell_2_15_qb)=0
+.ic v(xarray.xcell_3_15_q)={vdd} v(xarray.xcell_3_15_qb)=0
+.ic v(xarray.xcell_4_15_q)={vdd} v(xarray.xcell_4_15_qb)=0
+.ic v(xarray.xcell_5_15_q)={vdd} v(xarray.xcell_5_15_qb)=0
+.ic v(xarray.xcell_6_15_q)={vdd} v(xarray.xcell_6_15_qb)=0
+.ic v(xarray.xcell_7_15_q)={vdd} v(xarray.xcell_7_15_qb)=0
+.ic v(xarray.xcell_8_15_q)={vdd} v(xarray.xcell_8_15_qb)=0
+.ic v(xarray.xcell_9_15_q)={vdd} v(xarray.xcell_9_15_qb)=0
+.ic v(xarray.xcell_10_15_q)={vdd} v(xarray.xcell_10_15_qb)=0
+.ic v(xarray.xcell_11_15_q)={vdd} v(xarray.xcell_11_15_qb)=0
+.ic v(xarray.xcell_12_15_q)={vdd} v(xarray.xcell_12_15_qb)=0
+.ic v(xarray.xcell_13_15_q)={vdd} v(xarray.xcell_13_15_qb)=0
+.ic v(xarray.xcell_14_15_q)={vdd} v(xarray.xcell_14_15_qb)=0
+.ic v(xarray.xcell_15_15_q)=0 v(xarray.xcell_15_15_qb)={vdd}
+.ic v(xarray.xcell_15_0_q)=0 v(xarray.xcell_15_0_qb)={vdd}
+.ic v(xarray.xcell_15_1_q)=0 v(xarray.xcell_15_1_qb)={vdd}
+.ic v(xarray.xcell_15_2_q)=0 v(xarray.xcell_15_2_qb)={vdd}
+.ic v(xarray.xcell_15_3_q)=0 v(xarray.xcell_15_3_qb)={vdd}
+.ic v(xarray.xcell_15_4_q)=0 v(xarray.xcell_15_4_qb)={vdd}
+.ic v(xarray.xcell_15_5_q)=0 v(xarray.xcell_15_5_qb)={vdd}
+.ic v(xarray.xcell_15_6_q)=0 v(xarray.xcell_15_6_qb)={vdd}
+.ic v(xarray.xcell_15_7_q)=0 v(xarray.xcell_15_7_qb)={vdd}
+.ic v(xarray.xcell_15_8_q)=0 v(xarray.xcell_15_8_qb)={vdd}
+.ic v(xarray.xcell_15_9_q)=0 v(xarray.xcell_15_9_qb)={vdd}
+.ic v(xarray.xcell_15_10_q)=0 v(xarray.xcell_15_10_qb)={vdd}
+.ic v(xarray.xcell_15_11_q)=0 v(xarray.xcell_15_11_qb)={vdd}
+.ic v(xarray.xcell_15_12_q)=0 v(xarray.xcell_15_12_qb)={vdd}
+.ic v(xarray.xcell_15_13_q)=0 v(xarray.xcell_15_13_qb)={vdd}
+.ic v(xarray.xcell_15_14_q)=0 v(xarray.xcell_15_14_qb)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(iso) v(vddp) v(rwl15) v(rbl15) v(so15) v(len) v(q15)
+tran 0.1n 40n
+wrdata model_read.dat v(clk) v(iso) v(vddp) v(rwl15) v(rbl15) v(so15) v(len) v(q15)
+rusage all
+.endc
+
+.end
