@@ -118,7 +118,7 @@ Power-down follows the sequencer's handshake. The edge that samples SLEEP high d
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys, Magic (which draws the array from scripts/draw_array.tcl), netgen and KLayout (which signoff runs for LVS and DRC) and the `signoff` command, with the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy, scipy, pytest, matplotlib and klayout, whose module the kit-rule script uses; `$PYTHON_EXE` has it too). `signoff` is a tool the project needs and does not contain: it is the project's sign-off, runs the benches at the locked corners, checks the drawn array's DRC and LVS, and holds every figure to the specification. Only SIGNOFF PASS, its last line, is signed off.
+The project needs ngspice, xschem, Yosys, Icarus Verilog 13, Magic (which draws the array from scripts/draw_array.tcl), netgen and KLayout (which signoff runs for LVS and DRC) and the `signoff` command, with the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy, scipy, pytest, matplotlib and klayout, whose module the kit-rule script uses; `$PYTHON_EXE` has it too). `signoff` is a tool the project needs and does not contain: it is the project's sign-off, runs the benches at the locked corners, checks the drawn array's DRC and LVS, and holds every figure to the specification. Only SIGNOFF PASS, its last line, is signed off.
 
 ## Set-up and use
 
@@ -129,7 +129,7 @@ make function
 make test
 ```
 
-`.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The records outside CI run with `make pdcur-settled` and `make wake-late`, and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`.
+`.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The sequencer's testbench runs with `make seqbench`. The records outside CI run with `make pdcur-settled`, `make wake-late` and `make model-record` (doc/model-record.md), and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`.
 
 The whole of `.ci/run` took 1768 s (29.5 minutes) on 8 cores in the CI run under Results, inside the 30 minutes aimed at; each bench's CPU time is under Results.
 
@@ -140,6 +140,7 @@ The whole of `.ci/run` took 1768 s (29.5 minutes) on 8 cores in the CI run under
 | xschem/ | Leaf cells: sm_bitcell, sm_rowassist, sm_wwlboost, sm_precharge, sm_sense, sm_wdrv, sm_wldec, sm_header |
 | spice/ | sm_array, sm_rowdec, sm_ctrl and the top level smiora, typed out by scripts/gen_netlists.py |
 | rtl/ | The sequencer sm_seq, synthesised by scripts/synth_seq.tcl and converted to SPICE by scripts/verilog_to_spice.py |
+| tb/ | The sequencer's testbench and reset test around the model in Icarus Verilog, run by scripts/seqbench.py (doc/seqbench.md) |
 | scripts/draw_array.tcl | The drawn array core sm_array (bit cell, precharge, tap columns), run by Magic with `make layout` |
 | scripts/kitrules.py | Our own count of LU.b and wide-metal spacing violations in the array's GDS |
 | benches/ | ngspice decks. The whole-macro decks are typed out by scripts/gen_benches.py and the row-slice write deck by scripts/gen_slice.py |
