@@ -139,12 +139,12 @@ The whole of `.ci/run` took 1768 s (29.5 minutes) on 8 cores in the CI run under
 |---|---|
 | xschem/ | Leaf cells: sm_bitcell, sm_rowassist, sm_wwlboost, sm_precharge, sm_sense, sm_wdrv, sm_wldec, sm_header |
 | spice/ | sm_array, sm_rowdec, sm_ctrl and the top level smiora, typed out by scripts/gen_netlists.py |
-| rtl/ | The sequencer sm_seq, synthesised by scripts/synth_seq.tcl and converted to SPICE by scripts/verilog_to_spice.py |
+| rtl/ | The sequencer sm_seq, synthesised by scripts/synth_seq.tcl and converted to SPICE by scripts/verilog_to_spice.py, and the real-number model of the macro smiora_model (doc/model.md) |
 | flow/sm_seq/ | The sequencer's configuration, constraints and slack report for the stock OpenROAD flow, run by scripts/seqflow.py (`make seqflow`, doc/seqflow.md) |
-| tb/ | The sequencer's testbench and reset test around the model in Icarus Verilog, run by scripts/seqbench.py (doc/seqbench.md) |
+| tb/ | The sequencer's testbench and reset test around the model in Icarus Verilog, run by scripts/seqbench.py (doc/seqbench.md), the model's long record, and the model's access bench that smiora.model runs |
 | scripts/draw_array.tcl | The drawn array core sm_array (bit cell, precharge, tap columns), run by Magic with `make layout` |
 | scripts/kitrules.py | Our own count of LU.b and wide-metal spacing violations in the array's GDS |
 | benches/ | ngspice decks. The whole-macro decks are typed out by scripts/gen_benches.py and the row-slice write deck by scripts/gen_slice.py |
-| smiora/ | Measurement scripts that the benches call: butterfly, wordline write margin, access time, the reference memory check, wake-up and hazards |
+| smiora/ | Measurement scripts that the benches call: butterfly, wordline write margin, access time, the reference memory check, wake-up and hazards, and the model bench (block simulations, fit, Icarus and the reference) |
 | signoff/ | The sign-off configurations of the macro (smiora.toml) and of the drawn array (sm_array.toml), the locked limits and the list of open items |
 | doc/ | The design review table, the array layout (layout.md), the records outside CI (records.md, crossings.md), the CPU time of the sign-off (ci-time.md), the failure notes and the records of attempts |

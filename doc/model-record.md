@@ -6,7 +6,7 @@ Each cycle presents a read (40 %), a write (40 %) or nothing. About one cycle in
 
 ## Run
 
-`make model-record`, that is `python3 scripts/seqbench.py --record`, on commit 6404e10 with Icarus Verilog 13.0.
+`make model-record`, that is `python3 scripts/seqbench.py --record`, on commit 243c9a6 with Icarus Verilog 13.0. The run on commit 6404e10, before the model's Q clamp was mended, gave the same counts.
 
 | Count | Value |
 |---|---|
@@ -22,6 +22,6 @@ Each cycle presents a read (40 %), a write (40 %) or nothing. About one cycle in
 | Clock holds while active / while asleep | 59 / 61 |
 | Checks | 233497 |
 | Failures | 0 |
-| CPU time of vvp | 0.85 s |
+| CPU time of vvp | 0.74 s |
 
-The run has no reset after the first one. A reset while a read is on its way to Q fails in the directed bench (doc/seqbench.md), so it is left out here, where it would only repeat that failure.
+The run has no reset after the first one. Resets at odd times in every state are in the directed bench (doc/seqbench.md).

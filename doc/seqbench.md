@@ -37,15 +37,15 @@ Every word written so far is read back after each wake-up.
 
 ## Results
 
-On commit 6404e10 with Icarus Verilog 13.0, `signoff sim signoff/smiora.toml seqbench` printed `failures = 24`, and the specification's limit is 0.
+On commit 243c9a6 with Icarus Verilog 13.0, `python3 scripts/seqbench.py` printed `failures = 0`, and the specification's limit is 0.
 
 | Run | Checks | Failures |
 |---|---|---|
-| rtl bench | 7581 | 12 |
-| gate bench | 7581 | 12 |
+| rtl bench | 7581 | 0 |
+| gate bench | 7581 | 0 |
 | rtl reset, variants 0 to 3 | 1054 | 0 |
 | gate reset, variants 0 to 3 | 1054 | 0 |
 
-Every failure is the same listed miss, in the case "reset in active, 0.3 ns after an accepted read". The model clamps Q once, 0.2 ns after ISO rises, but a read accepted just before the reset still updates Q later. Q then shows 0x0900 (the read word's bits where it differs from the previous read) while ISO is high, and keeps it after the wake-up until the next read. The sequencer's outputs are correct in this case, so the miss is in the model's Q clamp.
+The first run, on commit 6404e10, printed `failures = 24`, 12 each in the RTL and gate benches, all in the case "reset in active, 0.3 ns after an accepted read". The model then clamped Q once, 0.2 ns after ISO rose, and the read accepted just before the reset still reached Q later, so Q showed 0x0900 while ISO was high and kept it after the wake-up. The sequencer's outputs were correct. The model now holds Q low for as long as ISO is high and drops a read that ISO overtook, as the sense latch's reset does in the transistors (doc/failures/model-q-clamp.md).
 
-With the planted fault (tests/faults/seq_wake_not_cleared.patch, a wake request that is not cleared after wake-up) applied to a clone of the same commit and `make seq` rerun, the script printed `failures = 732`.
+With the planted fault (tests/faults/seq_wake_not_cleared.patch, a wake request that is not cleared after wake-up) applied to a clone of commit 6404e10 and `make seq` rerun, the script printed `failures = 732`. The fault is a [[fault]] entry of the sign-off, so CI plants it again on every run.

@@ -1,0 +1,61 @@
+# Real-number model
+
+rtl/smiora_model.sv is a SystemVerilog model of the whole macro with the ports of the transistor macro. It contains the sequencer's own RTL, so READY, ASLEEP and the power-down handshake are exactly those of sm_seq. A write stores D at the rising edge that accepts it, and the words survive power-down because the array stays on VDD. A read moves each Q bit that changes after the delay of the stages that move it, Q is held low while ISO is high, and a read that ISO overtakes never reaches Q.
+
+## Read timing
+
+A read of 0 discharges the RBL, so its bit falls after
+
+    t_so  = t_decode + C_RBL (VDD - V_trip) / (I_cell - I_keeper) + t_sense
+    t_q0  = max(t_so, t_len) + t_q_fall
+
+and a read of 1 leaves the RBL high, so its bit rises once the Q latch opens:
+
+    t_q1  = t_len + t_q_rise
+
+| Parameter | Stage |
+|---|---|
+| t_decode_ns | CLK at 50 % to RWL at 90 % of its level: clock buffer, read enable, row decoder and wordline driver with the row's load |
+| t_decode_wake_ns | The same at R1, where the read enable waits for ISO to fall |
+| c_rbl_ff | RBL capacitance from VDD down to the trip: the extracted column, its precharge and keeper, and the sense input |
+| i_cell_ua | Read current of the accessed cell over the same swing, with RWL at its own level |
+| i_keeper_ua | Keeper current over the same swing, with SO low |
+| v_trip_v | Input of the skewed inverter where SO crosses VDD/2, with VDDP at its level |
+| t_sense_ns | RBL at the trip to SO at 50 % |
+| t_len_ns | CLK to the latch enable LEN at 50 % |
+| t_q_fall_ns, t_q_rise_ns | The later of SO and LEN (a 0), or LEN (a 1), to Q at 50 %, with Q loaded by a kit flip-flop and 10 fF |
+
+The macro's access time tca is the later of t_q0 and t_q1 over the bits that change, and the access bench reads 0x0000 after 0xFFFF, so tca is t_q0. The clamp at ISO uses t_q_fall. VDDP's ramp after wake-up is not modelled. The wake_vddp_at_iso row holds VDDP at 0.95 VDD or more when ISO falls, and the first read after wake-up is timed with t_decode_wake.
+
+## Fit
+
+The model bench (`python3 -m smiora.model`, bench model in signoff/smiora.toml) fits every parameter at each corner from two short block simulations, and never from a table. Both simulate a cut of the extracted array that holds row 15 and column 15 (31 cells with their wiring and coupling capacitance, and column 15's precharge and keeper), cut from the netlist that signoff extracts for that run.
+
+- model_read.sp is the read path. It contains the sequencer, the header, the control, the row decoder, the row assists, the write drivers, the cut, all 16 sense stages and the Q loads of the access bench. It wakes from a discharged VDDP, reads row 15 at R1, row 14 (a 1 on column 15) and row 15 (a 0). It gives the delays and the levels of RWL and VDDP while the RBL falls.
+- model_column.sp is the column. DC sweeps of the RBL give the read current (RWL at its measured level, keeper off) and the keeper current (RWL low, SO low), a sweep of a sense stage's input gives the trip, and a 1 ns ramp of the RBL gives the charge drawn from VDD down to the trip.
+
+The model then runs in Icarus on the access bench's sequence (tb/model_access_tb.sv). The transistor figure is the access bench's own deck, run on the whole macro with the same extracted array. The bench prints access_error_pct, every parameter, the model's tca_model_ns and the transistors' tca_ns. It also prints t_rbl_read_ns, the read block's own discharge from RWL at 90 % to the trip, beside t_rbl_model_ns, the model's equation for it.
+
+## Results
+
+From `signoff sim signoff/smiora.toml model --corner CORNER` on commit 243c9a6, one run for each corner:
+
+| Corner | t_decode (ns) | C_RBL (fF) | I_cell (uA) | I_keeper (uA) | V_trip (V) | RBL, model / block (ns) | tca, model (ns) | tca, transistors (ns) | Error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.565 | 23.87 | 45.8 | 3.14 | 0.641 | 0.313 / 0.335 | 1.240 | 1.270 | 2.4 % |
+| ss | 0.901 | 23.89 | 24.5 | 2.59 | 0.529 | 0.600 / 0.661 | 2.133 | 2.215 | 3.7 % |
+| ff | 0.405 | 23.89 | 65.9 | 3.04 | 0.789 | 0.202 / 0.216 | 0.863 | 0.884 | 2.3 % |
+| fs | 0.739 | 23.92 | 33.7 | 1.89 | 0.546 | 0.402 / 0.415 | 1.590 | 1.612 | 1.4 % |
+| sf | 0.708 | 23.91 | 27.9 | 2.99 | 0.585 | 0.475 / 0.522 | 1.689 | 1.754 | 3.7 % |
+
+The model is fast at every corner, mostly in the RBL stage. The equation takes the full read current from the moment RWL is at 90 %, while the stack is still turning on. A run took 46 to 58 CPU-seconds of block simulation and 133 to 169 CPU-seconds for the whole-macro reference.
+
+The read bitline budget of the plan is held at SS 1.08 V -20 C by two project rows on the column block's figures: C_RBL at most 25 fF (23.9 fF) and I_cell at least 19 uA (24.5 uA). The keeper is 10.6 % of the read current there, a little over the plan's target of a tenth, and no row holds it.
+
+## Planted fault
+
+tests/faults/sense_pmos_wide.patch draws the sense inverter's PMOS 10 um wide instead of 1.0 um. On a clone of commit 243c9a6 with the patch and `make netlists`, the model bench at ss gave C_RBL 32.4 fF, which fails the rbl_capacitance row, and the model's tca moved from 2.133 to 2.274 ns (the transistors' from 2.215 to 2.402 ns).
+
+## Long record
+
+`make model-record` runs the model through 10,000 random reads and writes with power-downs between them (doc/model-record.md).
