@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=SO}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=RBL}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VSS}
-T {skewed: strong PMOS, long weak NMOS put the trip near 0.65 VDD, so a 0.4 V RBL drop reads} 50 -300 0 0 0.2 0.2 {}
+T {skewed: strong PMOS, long weak NMOS lift the trip to about half of VDD (0.49 VDD at SS -20 C, 0.60 VDD at FF 100 C), well above the droop of a column reading 1} 50 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=MPLB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l9 lab=VDDP}
 C {lab_pin.sym} 380 -250 0 0 {name=l10 lab=LEN}

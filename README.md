@@ -110,7 +110,7 @@ Not met: the sum is 194.0 minutes against 180, and every function run is over 20
 
 ## How it works
 
-An access takes one cycle. While CLK is low the input latches are open, the address predecodes and every RBL is precharged. A read raises RWL at the rising edge, a cell holding 0 discharges its RBL through E2 to E4, and the skewed inverter in sm_sense trips at about 0.65 VDD. The Q latch opens once RWL is up and closes at the falling edge, before the precharge returns. The keeper on each RBL is driven by the sense output, so a column reading 1 stays at VDD.
+An access takes one cycle. While CLK is low the input latches are open, the address predecodes and every RBL is precharged. A read raises RWL at the rising edge, a cell holding 0 discharges its RBL through E2 to E4, and the skewed inverter in sm_sense trips at about half the supply (0.49 VDD at SS 1.08 V -20 C to 0.60 VDD at FF 1.32 V 100 C in the model bench's column block, doc/model.md). The Q latch opens once RWL is up and closes at the falling edge, before the precharge returns. The keeper on each RBL is driven by the sense output, so a column reading 1 stays at VDD.
 
 A write is one self-timed pulse that starts at the rising edge. WAS of the written row rises first and its row assist droops VDDCELL to a level that a PMOS diode from VDD and an NMOS diode to ground hold between them, about 0.55 V at SS 1.08 V -20 C and 0.75 V at FF 1.32 V 100 C. One delay cell later WWL rises, and sm_wwlboost lifts it above VDDP by kicking the rail of the WWL drivers through a MIM capacitor (about 1.55 V at SS -20 C). L1 and L2 sit in the row's own n-well on VDDCELL, so QB follows the supply down while Q is still low, and A2 then forces Q against a latch that is running from a little over half a volt. The write is decided in that held state. WWL falls five delay cells after the start, at least 1 ns before the falling edge at SS 1.08 V 100 C, and WAS one delay cell later, so VDDCELL returns only after WWL is down. A clamp of three PMOS diodes keeps the boosted rail under 1.6 V at fast and hot corners, where the lv devices' limits bind. The input latches reopen only after every wordline of the access is down, so WBL and the predecoders never move under a wordline.
 
