@@ -116,6 +116,20 @@ def measure(folder, vdd, stem="hazards"):
                 stray += 1
                 notes.append(f"q{bit} crosses at {when * 1e9:.3f} ns, outside a read and the clamp")
 
+    # Q pulses inside a read: two crossings in one high phase, as when the Q latch opens on a
+    # sense output that has not tripped yet and the bit then falls back
+    pulses = 0
+    for bit, q in enumerate(outputs):
+        edges_of_q = crossings(time, q, middle)
+        for access in accesses:
+            if access.write:
+                continue
+            start, stop = high_phases[access.index]
+            inside = int(np.count_nonzero((edges_of_q >= start) & (edges_of_q <= stop)))
+            if inside >= 2:
+                pulses += inside // 2
+                notes.append(f"q{bit} pulses in the read at {start * 1e9:.3f} ns")
+
     notes.append(f"worst unselected wordline: {worst_line} in the cycle at {worst_edge * 1e9:.3f} ns")
     notes.append(f"lowest precharged bitline: {lowest_at}")
     figures = {
@@ -123,6 +137,7 @@ def measure(folder, vdd, stem="hazards"):
         "wl_selected_missing": missing,
         "rbl_high_min_ratio": float(lowest),
         "q_stray_crossings": stray,
+        "q_read_pulses": pulses,
         "cycles_checked": int(edges.size),
     }
     return figures, notes

@@ -19,6 +19,7 @@ CLEAN = {
     "wl_selected_missing": 0,
     "rbl_high_min_ratio": 0.95,
     "q_stray_crossings": 0,
+    "q_read_pulses": 0,
     "cycles_checked": 7,
 }
 
@@ -72,6 +73,17 @@ def test_stray_q(call, cases, case, crossing):
     assert status == 0
     expect(figures, q_stray_crossings=1)
     assert crossing in err
+
+
+@pytest.mark.parametrize("case, where", [
+    ("hazards_read_pulse", "q1 pulses in the read at 35.000 ns"),
+    ("hazards_read_dip", "q0 pulses in the read at 35.000 ns"),
+])
+def test_pulse_inside_a_read(call, cases, case, where):
+    status, figures, err = call(main, cases / case, "--vdd", 1.2)
+    assert status == 0
+    expect(figures, q_read_pulses=1)
+    assert where in err
 
 
 def test_supply_from_signoff(run, cases, figures):

@@ -402,6 +402,11 @@ def hazard_cases(root):
     hazard_run(root / "hazards_refused", q_moves={"q1": [(47 * NS, 1), (ISO_RISE + 0.5 * NS, 0)]})
     hazard_run(root / "hazards_late_clamp", q_moves={"q9": [(37 * NS, 1), (ISO_RISE + 2.5 * NS, 0)]})
 
+    # q1 reads 0 after 0 and pulses high in the second read, and q0 dips before it falls there
+    hazard_run(root / "hazards_read_pulse", q_moves={"q1": [(35.8 * NS, 1), (36.6 * NS, 0)]})
+    hazard_run(root / "hazards_read_dip", q_moves={
+        "q0": [(27 * NS, 1), (35.8 * NS, 0), (36.2 * NS, 1), (37 * NS, 0)]})
+
 
 def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent
