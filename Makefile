@@ -60,7 +60,7 @@ spice: $(GENERATED)
 	cp $(GENERATED) spice/
 
 # Whole-macro benches, typed out by a script; signoff compares them with the committed copies
-GENERATED_BENCHES := function access wake power pdcur ratio pdcur_settled wake_late
+GENERATED_BENCHES := function access wake power pdcur ratio pdcur_settled wake_late waves wake_waves
 BENCH_DECKS := $(GENERATED_BENCHES:%=$(BUILD)/benches/%.sp)
 all: $(BENCH_DECKS)
 $(BENCH_DECKS) &: scripts/gen_benches.py

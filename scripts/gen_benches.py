@@ -331,6 +331,39 @@ def wake_late_bench():
     return bench
 
 
+WAVES_ROW = 5
+WAVES_INVERSE_ROW = 10
+WAVES_BIT = 2
+
+
+def waves_bench():
+    # Record only: a write that flips every cell of its row, the read-back, and a read of a row
+    # holding the inverse word, so the plotted bit is written 1, read 1 and then read 0.
+    word = POWER_UP[WAVES_ROW] ^ 0xFFFF
+    assert word >> WAVES_BIT & 1 and not POWER_UP[WAVES_ROW] >> WAVES_BIT & 1
+    edges = [idle(sleep=1), idle(sleep=0), write(WAVES_ROW, word), read(WAVES_ROW), read(WAVES_INVERSE_ROW)]
+    nodes = ["v(clk)", "v(vdrive)", f"v(xdut.wwl{WAVES_ROW})", f"v(xdut.rwl{WAVES_ROW})",
+             f"v(xdut.rwl{WAVES_INVERSE_ROW})", f"v(xdut.vddcell{WAVES_ROW})", f"v(xdut.wbl{WAVES_BIT})",
+             f"v(xdut.xarray.xcell_{WAVES_ROW}_{WAVES_BIT}_q)", f"v(xdut.rbl{WAVES_BIT})",
+             f"v(xdut.so{WAVES_BIT})", f"v(q{WAVES_BIT})"]
+    bench = Bench("waves", "Smiora waveform record: a write, its read-back and a read of the inverse word",
+                  edges, tail=PERIOD / 2 + 1e-9, saves=nodes[:1] + nodes[2:],
+                  control=["wrdata waves.dat " + " ".join(nodes)])
+    bench.preset = {WAVES_INVERSE_ROW: word ^ 0xFFFF}
+    return bench
+
+
+def wake_waves_bench():
+    # Record only: the wake bench's edges, with the handshake and the periphery rail in its table
+    bench = wake_bench()
+    bench.name, bench.title = "wake_waves", "Smiora wake-up waveform record: the wake bench with the handshake saved"
+    nodes = ["v(clk)", "v(vdrive)", "v(sleep)", "v(ready)", "v(asleep)", "v(xdut.iso)", "v(xdut.hdr_off)",
+             "v(vdd)", "v(xdut.vddp)"] + [f"v(q{bit})" for bit in range(BITS)]
+    bench.saves = [node for node in nodes if node != "v(vdrive)"]
+    bench.control = ["wrdata wake_waves.dat " + " ".join(nodes)]
+    return bench
+
+
 def power_bench():
     edges = [idle(sleep=1), idle(sleep=0)]
     data = [0x3C5A, 0xC3A5, 0x0FF0, 0xF00F, 0x6996, 0x9669]
@@ -513,7 +546,8 @@ def ratio_deck():
 DECKS = {"pdcur": pdcur_deck, "ratio": ratio_deck, "pdcur_settled": pdcur_settled_deck}
 
 BENCHES = {"function": function_bench, "access": access_bench, "wake": wake_bench,
-           "power": power_bench, "wake_late": wake_late_bench}
+           "power": power_bench, "wake_late": wake_late_bench,
+           "waves": waves_bench, "wake_waves": wake_waves_bench}
 
 
 def main():

@@ -30,10 +30,11 @@ def _rotated(x, y, path):
     raise DataError(f"{path}: curve is not monotonic along the 45 degree axis")
 
 
-def margins(qb_of_q, q_of_qb, names=("curve a", "curve b")):
-    """Largest square side in the upper-left (Q low) and lower-right (Q high) lobes.
+def squares(qb_of_q, q_of_qb, names=("curve a", "curve b")):
+    """Largest square in the upper-left (Q low) and lower-right (Q high) lobes.
 
-    qb_of_q is (Q, QB) with Q swept, q_of_qb is (QB, Q) with QB swept. A lobe
+    qb_of_q is (Q, QB) with Q swept, q_of_qb is (QB, Q) with QB swept. Each lobe
+    gives (side, q, qb), where (q, qb) is the square's lower-left corner. A lobe
     that is missing gives a negative side.
     """
     q_a, qb_a = qb_of_q
@@ -52,14 +53,33 @@ def margins(qb_of_q, q_of_qb, names=("curve a", "curve b")):
     # Both curves are piecewise linear in v, so the gap is exact on the union of their knots
     grid = np.union1d(v_a, v_b)
     grid = np.union1d(grid[(grid >= low) & (grid <= high)], [low, 0.0, high])
-    gap = np.interp(grid, v_a, u_a) - np.interp(grid, v_b, u_b)
+    along_a = np.interp(grid, v_a, u_a)
+    along_b = np.interp(grid, v_b, u_b)
+    gap = along_a - along_b
 
     # We split the lobes at the diagonal because a monostable pair has no middle crossing.
     # The short tails beyond each stable point then stay out of the other lobe, so a
     # missing lobe comes out negative.
-    upper = gap[grid >= 0].max() / ROOT2
-    lower = -gap[grid <= 0].min() / ROOT2
+    upper_side = np.flatnonzero(grid >= 0)
+    top = upper_side[np.argmax(gap[upper_side])]
+    lower_side = np.flatnonzero(grid <= 0)
+    bottom = lower_side[np.argmin(gap[lower_side])]
+
+    # The square's diagonal lies along u, with its lower-left corner on curve b in the upper lobe
+    # and on curve a in the lower one, so corner + (side, side) is the point on the other curve.
+    def square(index, side, corner_u):
+        v = grid[index]
+        return side, (corner_u - v) / ROOT2, (corner_u + v) / ROOT2
+
+    upper = square(top, gap[top] / ROOT2, along_b[top])
+    lower = square(bottom, -gap[bottom] / ROOT2, along_a[bottom])
     return upper, lower
+
+
+def margins(qb_of_q, q_of_qb, names=("curve a", "curve b")):
+    """Sides of the largest squares in the upper-left (Q low) and lower-right (Q high) lobes."""
+    upper, lower = squares(qb_of_q, q_of_qb, names)
+    return upper[0], lower[0]
 
 
 def margin(directory, mode):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq, minimize_scalar
 
-from smiora.butterfly import curve, main, margins
+from smiora.butterfly import curve, main, margins, squares
 from smiora.waves import DataError
 
 VDD = 1.2
@@ -14,19 +14,24 @@ def tanh_inverter(x):
     return VDD / 2 * (1 - np.tanh(8 * (x - 0.6)))
 
 
-def tanh_margin():
+def tanh_square():
     """Largest square of the symmetric tanh butterfly, from its corner conditions.
 
     The lower-left corner (f(y0), y0) sits on the Q inverter and the upper-right
     corner (f(y0) + L, y0 + L) on the QB inverter, so L solves
     y0 + L = f(f(y0) + L), and the margin is the largest such L over y0.
+    Returns L and y0.
     """
     def side(y0):
         return brentq(lambda size: tanh_inverter(tanh_inverter(y0) + size) - y0 - size, 0, VDD)
 
     best = minimize_scalar(lambda y0: -side(y0), bounds=(0.6, VDD), method="bounded",
                            options={"xatol": 1e-10})
-    return -best.fun
+    return -best.fun, best.x
+
+
+def tanh_margin():
+    return tanh_square()[0]
 
 
 def lobes(folder, mode):
@@ -76,6 +81,43 @@ def test_tanh_on_uneven_grids(call, cases):
     assert status == 0
     assert figures["rnm_mv"] == pytest.approx(known, abs=0.5)
     assert figures["hnm_mv"] == pytest.approx(500.0, abs=0.01)
+
+
+def test_tanh_square_corners(cases):
+    # The upper lobe's lower-left corner is (f(y0), y0), about (66, 778) mV, and the lower
+    # lobe's is its mirror (y0, f(y0)); the uneven grids move them by a few mV.
+    side, y0 = tanh_square()
+    assert tanh_inverter(y0) == pytest.approx(0.0661, abs=1e-4)
+    assert y0 == pytest.approx(0.7776, abs=1e-4)
+    folder = cases / "butterfly" / "tanh"
+    upper, lower = squares(curve(folder / "read_a.dat"), curve(folder / "read_b.dat"))
+    assert upper == pytest.approx((side, tanh_inverter(y0), y0), abs=5e-3)
+    assert lower == pytest.approx((side, y0, tanh_inverter(y0)), abs=5e-3)
+
+
+def test_square_corners_lie_on_the_curves(cases):
+    # Lower-left on the Q inverter and upper-right on the QB inverter in the upper lobe,
+    # the other way round in the lower lobe
+    folder = cases / "butterfly" / "lower_small"
+    (q_a, qb_a), (qb_b, q_b) = curve(folder / "read_a.dat"), curve(folder / "read_b.dat")
+    (side_up, q_up, qb_up), (side_low, q_low, qb_low) = squares((q_a, qb_a), (qb_b, q_b))
+    assert (side_up, side_low) == pytest.approx((0.5, 0.45), abs=1e-3)
+    assert q_up == pytest.approx(np.interp(qb_up, qb_b, q_b), abs=1e-3)
+    assert qb_up + side_up == pytest.approx(np.interp(q_up + side_up, q_a, qb_a), abs=1e-3)
+    assert qb_low == pytest.approx(np.interp(q_low, q_a, qb_a), abs=1e-3)
+    assert q_low + side_low == pytest.approx(np.interp(qb_low + side_low, qb_b, q_b), abs=1e-3)
+    # The steps leave the lower square free to slide in QB, but it must stay in its lobe:
+    # right of the QB inverter's trip at Q = 0.75 and below the Q inverter's at QB = 0.7
+    assert q_low >= 0.749 and q_low + side_low <= VDD + 1e-9
+    assert qb_low >= -1e-9 and qb_low + side_low <= 0.701
+
+
+def test_swapping_the_curves_mirrors_the_corners(cases):
+    folder = cases / "butterfly" / "lower_small"
+    upper, lower = squares(curve(folder / "read_a.dat"), curve(folder / "read_b.dat"))
+    mirrored_upper, mirrored_lower = squares(curve(folder / "read_b.dat"), curve(folder / "read_a.dat"))
+    assert mirrored_upper == pytest.approx((lower[0], lower[2], lower[1]), abs=1e-9)
+    assert mirrored_lower == pytest.approx((upper[0], upper[2], upper[1]), abs=1e-9)
 
 
 def test_monostable_read_is_negative(call, cases):

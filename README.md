@@ -129,7 +129,7 @@ make function
 make test
 ```
 
-`.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The records outside CI run with `make pdcur-settled` and `make wake-late`, and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`.
+`.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The records outside CI run with `make pdcur-settled` and `make wake-late`, and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`. The datasheet's plots in doc/plots are made with `make plots`, which runs their benches into build/plots and draws each PNG (`make plot-wm` and the like make one).
 
 The whole of `.ci/run` took 1768 s (29.5 minutes) on 8 cores in the CI run under Results, inside the 30 minutes aimed at; each bench's CPU time is under Results.
 
@@ -145,4 +145,4 @@ The whole of `.ci/run` took 1768 s (29.5 minutes) on 8 cores in the CI run under
 | benches/ | ngspice decks. The whole-macro decks are typed out by scripts/gen_benches.py and the row-slice write deck by scripts/gen_slice.py |
 | smiora/ | Measurement scripts that the benches call: butterfly, wordline write margin, access time, the reference memory check, wake-up and hazards |
 | signoff/ | The sign-off configurations of the macro (smiora.toml) and of the drawn array (sm_array.toml), the locked limits and the list of open items |
-| doc/ | The design review table, the array layout (layout.md), the records outside CI (records.md, crossings.md), the CPU time of the sign-off (ci-time.md), the failure notes and the records of attempts |
+| doc/ | The design review table, the array layout (layout.md), the records outside CI (records.md, crossings.md), the CPU time of the sign-off (ci-time.md), the failure notes, the records of attempts and the datasheet's plots with their script (plots/) |
