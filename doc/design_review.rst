@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan followed. Each finding below has the fix that the design carries, or the reason there is none, and the test or run that covers it with its result. "signoff run" is the CI run of ``signoff run signoff/smiora.toml`` on a clean clone of commit 76e5662 (2026-12-25), the run of the README's results; "signoff sim" is a single bench at one corner, run while designing. Every figure is from the schematic, except those of benches that hold the drawn array (access, ratio and the whole-macro benches), which simulate its extraction.
+The plan was reviewed before any design work, and a second review of the plan followed. Each finding below has the fix that the design carries, or the reason there is none, and the test or run that covers it with its result. "signoff run" is the CI run of ``signoff run signoff/smiora.toml`` on a clean clone of commit cb6d543 (2026-12-25), the run of the README's results, whose figures for the benches of the earlier run (commit 76e5662) are the same; "signoff sim" is a single bench at one corner, run while designing. Every figure is from the schematic, except those of benches that hold the drawn array (access, ratio and the whole-macro benches), which simulate its extraction.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - Q glitches at the start of a read, and a first-crossing access time passes a slow macro.
      - medium
      - The Q latch opens on the delayed clock, after RWL is up. The access time is taken at Q's last crossing before CLK falls and is void on a second crossing.
-     - tests/test_access.py (a glitching Q must fail, passes); access bench at ss, -20 C and 100 C. signoff run, extracted array: 2.215 ns at -20 C and 2.116 ns at 100 C, each a single crossing.
+     - tests/test_access.py (a glitching Q must fail, passes); access bench at ss, -20 C and 100 C. signoff run, extracted array: 2.215 ns at -20 C and 2.116 ns at 100 C, each a single crossing. The fix does not cover a read of 0 that follows a Q of 0. The latch then opens before the sense output trips, and Q pulses inside the high phase before it settles (doc/failures/q-pulse-read-zero.md). The function bench prints the pulses that cross half the supply: 1 at tt, ff and fs and 2 at ss and sf in the signoff run, the first read after wake-up among them. The figure has no row, and the item is listed in signoff/pending.
    * - O4
      - The precharge restart races the Q latch at the falling edge.
      - medium
@@ -39,12 +39,12 @@ First review
      - The RBL stage of the access budget was short.
      - low
      - Budgeted at 0.8 ns with a cell current of at least 19 uA.
-     - access bench prints RWL to SO. signoff run, extracted array: 1.128 ns at ss -20 C and 1.036 ns at ss 100 C, above the 0.8 ns budget, while the whole read stays at 2.215 ns against the 2.3 ns budget.
+     - access bench prints RWL to SO. signoff run, extracted array: 1.128 ns at ss -20 C and 1.036 ns at ss 100 C, above the 0.8 ns budget, while the whole read stays at 2.215 ns against the 2.3 ns budget. The model bench splits the read at every corner (doc/model.md). signoff run at ss: C_RBL 23.9 fF (at most 25, project row rbl_capacitance) and a read current of 24.5 uA (at least 19, project row read_current), with the keeper at 10.6 % of it, a little over the tenth of the budget, which no row holds.
    * - L1
      - A user that stopped CLK on READY low left VDDP powered.
      - high
      - ASLEEP rises with HDR_OFF, and CLK may stop only while READY or ASLEEP is high.
-     - sm_seq has ASLEEP. The function bench checks ASLEEP in its power-down, with CLK stopped for one cycle. signoff run: ASLEEP at 1.00 VDD at every corner. The sequencer's own bench that stops CLK after each entry edge is not built yet (listed).
+     - sm_seq has ASLEEP. The function bench checks ASLEEP in its power-down, with CLK stopped for one cycle. signoff run: ASLEEP at 1.00 VDD at every corner. The sequencer's testbench (seqbench, doc/seqbench.md) holds CLK low and high while READY is high, while asleep with SLEEP falling during the hold, and between R0 and R1, and checks every output against the plan's handshake on the RTL and the synthesised gates. signoff run: 0 failures.
    * - L2
      - Wake-up counted from SLEEP falling took 2 cycles plus the access time.
      - high
@@ -79,7 +79,7 @@ First review
      - CI closes only if a function run takes 10 minutes or less.
      - medium
      - Planted faults aim at short benches, every whole-macro bench sets minutes, and the function run's time is measured. The function bench stops CLK during its power-down.
-     - signoff run: the function run took 25.8 to 27.9 CPU-minutes a corner, over the 10 minutes, and the whole of .ci/run 29.5 minutes on 8 cores, inside the 30-minute aim. Not fixed (R5).
+     - signoff run: the function run took 25.7 to 28.0 CPU-minutes a corner, over the 10 minutes, and the whole of .ci/run 34.9 minutes on 8 cores, over the 30-minute aim (it was 29.5 minutes before the model bench). Not fixed (R5).
 
 Second review
 -------------
@@ -102,7 +102,7 @@ Second review
      - An access refused by READY during power-down entry is still carried out.
      - high
      - EN is ANDed with READY ahead of its latch, so an access accepted at E0 completes and one presented at E1 never reaches a wordline.
-     - function bench at every corner: a write and a read presented at E1 and E2, then every word read after wake-up, and no Q crossing outside an accepted read. signoff run: 768 of 768 bits and no stray crossing at every corner.
+     - function bench at every corner: a write and a read presented at E1 and E2, then every word read after wake-up, and no Q crossing outside an accepted read. signoff run: 768 of 768 bits and no stray crossing at every corner. The sequencer's testbench presents a read and a write at every edge near entry and wake-up and checks on the model which were accepted, on the RTL and the gates. signoff run: 0 failures.
    * - S3
      - The first write after wake-up can pull VDDP below the 0.95 VDD that the write margin assumes.
      - medium
@@ -147,4 +147,4 @@ The write path and the CI budget were revised after the first landing and review
      - The CI budget was already exceeded by the measured run.
      - medium
      - The cost of a cycle was measured (doc/ci-time.md), the wake-up write rides on the function bench, CLK is a pulse source, every macro bench ends one cycle after its last access, and the hazards ride on the function bench at every corner, so the hazards bench went. The function and power benches run with looser truncation, and the power bench measures 8 cycles instead of 20.
-     - signoff run: 194.0 CPU-minutes summed over every bench (limit 180), and the longest run 27.9 minutes (function at ss, limit 20) (README); the previous CI run took 292.9, part of the difference being the machine's load. trtol = 20, abstol = 1e-10 and vntol = 1e-4 are kept for the function and power benches, whose figures agree with the default run at ss and which they make 18 % and 15 % cheaper; the access and wake benches keep the defaults, because trtol = 20 moved the access time by up to 45 ps (doc/ci-time.md). Not met after three attempts (doc/attempts/ci-budget.md): a function run costs its 4918 transistors times its Newton iterations, and no checked lever halves either. Listed in signoff/pending.
+     - signoff run: 215.3 CPU-minutes summed over every bench (limit 180), of which the model bench and its planted fault take 19.9, and the longest run 28.0 minutes (function at ss, limit 20) (README); the run of commit 76e5662 took 194.0 and the one before it 292.9, part of that difference being the machine's load. trtol = 20, abstol = 1e-10 and vntol = 1e-4 are kept for the function and power benches, whose figures agree with the default run at ss and which they make 18 % and 15 % cheaper; the access and wake benches keep the defaults, because trtol = 20 moved the access time by up to 45 ps (doc/ci-time.md). Not met after three attempts (doc/attempts/ci-budget.md): a function run costs its 4918 transistors times its Newton iterations, and no checked lever halves either. Listed in signoff/pending.

@@ -35,7 +35,7 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
 
 ## Results
 
-The figures are from one run of `.ci/run` on a clean clone of commit 76e5662 (2026-12-25), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF OPEN for smiora (what is open is only the parts not built yet, listed in signoff/pending) and SIGNOFF PASS for sm_array. The commit after it adds these results and the CPU-time records to the docs and the reason of the CPU-budget row in signoff/pending, and changes no design, bench or test; the whole CI was not run again for it. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro.
+The figures are from one run of `.ci/run` on a clean clone of commit cb6d543 (2026-12-25), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF PASS for both. The commits after it add the datasheet, these results and the CPU-time records to the docs, and the reasons in signoff/pending, and change no design, bench or test; the whole CI was not run again for them. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro. The datasheet (doc/datasheet.md) gives the same figures by function, with the model's figures at every corner.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -47,8 +47,10 @@ The figures are from one run of `.ci/run` on a clean clone of commit 76e5662 (20
 | Power-down current | at most 1000 nA (stretch 400 nA) | 909.6 nA (stretch not met) | ff | extracted |
 | Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.269 cycles | ss | extracted |
 | Active power, alternating reads and writes | at most 500 uW | 269.1 uW (8 measured cycles) | tt | extracted |
-| Model read access against the transistors | at most 10 % | not built yet | | |
-| Sequencer bench, slack and routing | 0 failures, slack at least 0, no violation | not built yet | | |
+| Model read access against the transistors | at most 10 % | 1.4 to 3.7 % over the five corners (highest at ss, 2.133 ns against 2.215 ns) | every corner | model against extracted |
+| Sequencer testbench and reset test, RTL and gates | 0 failures | 0 | | Icarus |
+| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.154 ns (setup, slow), 0.130 ns (hold, fast) | | flow |
+| Sequencer routing and antenna violations | 0 | 0 | | flow |
 
 The project's own rows in the same run:
 
@@ -62,6 +64,8 @@ The project's own rows in the same run:
 | Unselected wordline peak, over VDD | at most 0.1 | 0.026 to 0.062 VDD over the five corners (highest at fs) | every corner | extracted |
 | Lowest precharged RBL reading 1, over VDD | at least 0.9 | 0.9993 | every corner | extracted |
 | Stray Q crossings, wordlines missing | 0 | 0 and 0 at every corner | every corner | extracted |
+| Q pulses through half the supply inside a read (printed, no row; listed in signoff/pending) | | 1 (tt, ff, fs), 2 (ss, sf) | every corner | extracted |
+| RBL capacitance down to the sense trip; read current over the same swing | at most 25 fF; at least 19 uA | 23.9 fF; 24.5 uA | ss | model fit, extracted column |
 | Lowest VDDP under a write wordline, over VDD | at least 0.95 | 0.958 to 0.970 VDD over the five corners (lowest at fs) | every corner | extracted |
 | The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | 0.962 to 0.977 VDD over the five corners (lowest at ff); 16 bits at every corner | every corner | extracted |
 | VDDP over VDD when ISO falls at wake-up | at least 0.95 | 0.976 | ss | extracted |
@@ -77,19 +81,23 @@ From ngspice's rusage ("Total analysis time") in the same CI run, summed over ea
 
 | Bench | Runs | CPU minutes, summed | Longest run (minutes) |
 |---|---|---|---|
-| function (every corner) | 5 | 135.2 | 27.9 (ss) |
-| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 36.2 | 0.5 |
-| power (tt) | 1 | 5.4 | 5.4 |
-| wm (sf, 100 samples) | 100 | 5.2 | 0.1 |
+| function (every corner) | 5 | 134.7 | 28.0 (ss) |
+| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 37.8 | 0.6 |
+| model (every corner: read and column blocks, and the access deck as reference) | 5 | 16.4 | 3.6 (sf; 2.6 its longest ngspice run) |
+| power (tt) | 1 | 5.2 | 5.2 |
+| wm (sf, 100 samples) | 100 | 5.0 | 0.1 |
+| access (ss, -20 C and 100 C) | 2 | 4.5 | 2.3 |
 | pdcur (ff) | 1 | 4.3 | 4.3 |
-| access (ss, -20 C and 100 C) | 2 | 4.0 | 2.0 |
-| wake (ss) | 1 | 2.4 | 2.4 |
-| wstress (ff), and again for the planted fault | 2 | 0.8 | 0.4 |
-| rnm (fs, 100 samples) | 100 | 0.3 | 0.003 |
-| ratio (ff), in smiora and in sm_array | 2 | 0.2 | 0.13 |
-| Sum | | 194.0 | |
+| model again at ss for its planted fault | 1 | 3.5 | 3.5 |
+| wake (ss) | 1 | 2.5 | 2.5 |
+| wstress (ff), and again for its planted fault | 2 | 0.9 | 0.5 |
+| rnm (fs, 100 samples) | 100 | 0.3 | 0.01 |
+| ratio (ff), in smiora and in sm_array | 2 | 0.3 | 0.19 |
+| Sum | | 215.3 | |
 
-Not met: the sum is 194.0 minutes against 180, and every function run is over 20 minutes (listed in signoff/pending, with three attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). The previous CI run, of commit 7b56391, took 292.9 CPU-minutes; part of the fall is the machine's load, since the power-down run took 8.7 CPU-minutes there and 4.3 here with its deck unchanged but for the clamp switch.
+The sequencer's benches run no ngspice. seqflow's own run of the flow took 57 CPU-seconds (doc/seqflow.md), and seqbench runs in seconds.
+
+Not met: the sum is 215.3 minutes against 180, every function run is over 20 minutes, and the whole of `.ci/run` took 2091 s (34.9 minutes) on 8 cores, over the 30 minutes aimed at (listed in signoff/pending, with three attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). The previous CI run, of commit 76e5662, took 194.0 CPU-minutes and 29.5 minutes; the model bench and its planted fault add 19.9 CPU-minutes. In this run signoff's benches took 1797 s and the three planted faults 236 s after them.
 
 ## Ports
 
@@ -131,7 +139,7 @@ make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The sequencer's testbench runs with `make seqbench`. The records outside CI run with `make pdcur-settled`, `make wake-late` and `make model-record` (doc/model-record.md), and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`. The datasheet's plots in doc/plots are made with `make plots`, which runs their benches into build/plots and draws each PNG (`make plot-wm` and the like make one).
 
-The whole of `.ci/run` took 1768 s (29.5 minutes) on 8 cores in the CI run under Results, inside the 30 minutes aimed at; each bench's CPU time is under Results.
+The whole of `.ci/run` took 2091 s (34.9 minutes) on 8 cores in the CI run under Results, over the 30 minutes aimed at; each bench's CPU time is under Results.
 
 ## Files
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The waveform record of the wake-up at SS 1.08 V -20 C (`make plot-wake`, doc/plots/wake_ss.png) shows every Q bit that reads 0 on the first read after wake-up going full swing high at about 37 ns and falling back at 38.16 ns. The hazards script, given the function bench's tables of the CI run of commit 76e5662, finds a pulse through half the supply on the first read after wake-up (q0 at 715 ns) at every corner, and at SS and SF one more on a read of 0 that follows a read of 0 (q7 at 275 ns). At SS the same tables hold 46 bumps of up to 0.44 V on reads of 0 that follow a Q of 0. Each stays inside the read's high phase and ends before the access time, so no figure of the specification moves, but Q makes more than the one transition that the plan's operation describes.
+The waveform record of the wake-up at SS 1.08 V -20 C (`make plot-wake`, doc/plots/wake_ss.png) shows every Q bit that reads 0 on the first read after wake-up going full swing high at about 37 ns and falling back at 38.16 ns. The hazards script, given the function bench's tables of the CI run of commit 76e5662, finds a pulse through half the supply on the first read after wake-up (q0 at 715 ns) at every corner, and at SS and SF one more on a read of 0 that follows a read of 0 (q7 at 275 ns). At SS the same tables hold 46 bumps above 0.1 V in reads that start and end with Q low: the two pulses above, and 44 that stay under half the supply, up to 0.49 V. The function bench of the CI run of commit cb6d543 gives the same counts. Each stays inside the read's high phase and ends before the access time, so no figure of the specification moves, but Q makes more than the one transition that the plan's operation describes.
 
 ## Cause
 

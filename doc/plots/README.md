@@ -28,7 +28,7 @@ The read and hold butterflies are the same curves, because RWL only switches the
 
 The histogram uses 16 mV bins because the wm deck finds the flip point in steps of its DC sweep, 0.01 of a ramp that raises WWL by 1.6 V. The flip levels of the 100 samples fall on that 16 mV comb, and narrower bins show it.
 
-In wake_ss.png every Q bit reading 0 rises with the bits reading 1, at about 37 ns, and falls at the 38.16 ns that the title gives. The Q latch is open while RBL is still precharged, so Q follows the high RBL until the cell holding 0 has pulled it past the sense trip. That fall sets the wake-up figure. We expect the same pulse at any read of 0 that follows a Q of 0, since it comes from the read path and not from the wake-up, but only this run shows it.
+In wake_ss.png every Q bit reading 0 rises with the bits reading 1, at about 37 ns, and falls at the 38.16 ns that the title gives. The Q latch is open while RBL is still precharged, so Q follows the high RBL until the cell holding 0 has pulled it past the sense trip. That fall sets the wake-up figure. The same pulse, mostly smaller, comes at reads of 0 that follow a Q of 0, and the hazards script counts those that cross half the supply in the function bench (doc/failures/q-pulse-read-zero.md).
 
 ## The record decks
 

@@ -1,0 +1,180 @@
+# Smiora datasheet
+
+Smiora is a 256-bit single-port SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits with one word per row. It is meant as a scratchpad beside an accelerator core that sleeps most of the time. A read takes one 100 MHz cycle, a power-down switches the periphery off while the array keeps its data, and the macro wakes within two clock cycles.
+
+The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRAM Design for Nanoscale CMOS" (S. Tavva, section 3.1). A cross-coupled pair stores the bit, a single NMOS writes it from WBL, and a separate stack reads it onto RBL without disturbing it. The periphery is plain static CMOS on a gated rail VDDP behind a PMOS header, and a small sequencer in standard cells runs the power-down handshake.
+
+```
+        A[3:0] D[15:0] WE EN CLK                          SLEEP RST_N
+                 |                                           |
+     +-----------v-------------+                  +----------v--------+
+     | sm_ctrl: input latches, |<---- ISO, READY -| sm_seq (RTL, kit  |
+     | write and read timing   |                  | cells)       VDDC |
+     |                    VDDP |                  +--+-------+----+---+
+     +---+-------------+-------+           HDR_OFF   |      ISO   READY, ASLEEP
+         |             |                             |       |
+ +-------v-----+  +----v------------+         +------v----+  | clamps on WL, WAS, Q,
+ | sm_rowdec   |  | sm_wdrv (16)    |   VDD-->| sm_header |  | precharge gate
+ | RWL WWL WAS |  |            VDDP |         | + decap   |--> VDDP
+ | sm_wwlboost |  +----+------------+         +-----------+
+ | (WWL > VDDP)|       |
+ +--+---+---+--+       | WBL[15:0]
+    |   |   |    +-----v-----------------+
+    |   |   +--> | sm_array: 16 x 16 9T  |
+    |   WAS      | cells, precharge and  |  VDD
+    |   |        | keeper                |
+    | sm_rowassist (16), droop on WAS or WWL -> VDDCELL[15:0]
+    |            +-----+-----------------+
+    +-- RWL, WWL       | RBL[15:0]
+                 +-----v-----------------+
+                 | sm_sense (16): skewed |
+                 | inverter, Q latch     |----> Q[15:0]
+                 |                  VDDP |
+                 +-----------------------+
+```
+
+## Sources of the figures
+
+Every figure below names its source and its run.
+
+| Source | Meaning |
+|---|---|
+| extracted | The drawn 16 x 16 array with its precharge row, extracted with capacitance only by signoff, inside an otherwise schematic macro |
+| schematic | Transistor-level schematics with junction areas and estimated wire loads |
+| model | The real-number SystemVerilog model rtl/smiora_model.sv, fitted to block simulations of the same corner (doc/model.md) |
+| flow | The sequencer routed by the stock OpenROAD flow, timed with the kit's Liberty (doc/seqflow.md) |
+
+"The CI run" is `.ci/run` on a clean clone of commit cb6d543 (2026-12-25), whose `signoff run signoff/smiora.toml` made the figures. The corners are those of the specification:
+
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | TT | 1.20 V | 25 C | typical |
+| ss | SS | 1.08 V | -20 C (access also at 100 C) | worst case |
+| ff | FF | 1.32 V | 100 C | best case |
+| fs | FS | 1.08 V | 100 C | typical |
+| sf | SF | 1.08 V | -20 C | typical |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | Clock, 100 MHz |
+| EN | in | Access request, taken at a rising edge where READY is high |
+| WE | in | 1 writes D to word A, 0 reads word A |
+| A[3:0] | in | Word address |
+| D[15:0] | in | Write data |
+| Q[15:0] | out | Read data, valid from the access time after the edge until the next read |
+| SLEEP | in | Power-down request, synchronous to CLK |
+| READY | out | High when the next rising edge accepts an access |
+| ASLEEP | out | High once the periphery is switched off |
+| RST_N | in | Asynchronous reset of the sequencer into the asleep state |
+| VDD | supply | Array, row assists, precharge, clamps and the header |
+| VDDC | supply | Sequencer, joined to VDD at the macro's boundary |
+| VSS | ground | |
+
+## Operation
+
+### Read and write
+
+An access takes one cycle and starts at a rising edge where EN and READY are both high. EN, WE, A and D pass through latches that are open while CLK is low, so they must be set up before the rising edge and held until the latches close, one OR gate and one buffer after CLK rises. The set-up and hold times have not been characterised. Every bench presents its inputs 9 ns before the edge and changes them 1 ns after it, from kit buffers behind 100 ohm.
+
+A read raises the word's RWL in the high phase. A cell holding 0 discharges its RBL, the skewed inverter trips at about half the supply, and the Q latch, open from about 1 ns after the edge to the falling edge, passes the result to Q. Q then holds until the next read. Note that Q is valid only from the access time on. On a read of 0 that follows a Q of 0 the latch opens before the sense output has tripped, and Q can pulse high inside the high phase before it settles (doc/failures/q-pulse-read-zero.md). In the function bench of the CI run the pulse crossed half the supply on the first read after wake-up at every corner, and in one more read at SS and at SF.
+
+A write is a self-timed pulse in the high phase. The written row's cell supply droops, its WWL is boosted above VDDP, and the whole word is written, so no cell is half-selected.
+
+From the model bench in the CI run, one run at each corner:
+
+| Figure | tt | ss | ff | fs | sf | Source |
+|---|---|---|---|---|---|---|
+| Clock to Q, read of 0 after a read of 1, farthest row and column (ns) | 1.239 | 2.133 | 0.863 | 1.590 | 1.689 | model |
+| The same on the transistors (ns) | 1.270 | 2.215 | 0.884 | 1.612 | 1.754 | extracted, in the model bench |
+| Model against the transistors | 2.4 % | 3.7 % | 2.3 % | 1.4 % | 3.7 % | limit 10 % |
+| Clock to RWL at 90 % (ns) | 0.565 | 0.901 | 0.405 | 0.739 | 0.708 | model fit |
+| Clock to the Q latch opening (ns) | 0.778 | 1.122 | 0.625 | 1.027 | 0.952 | model fit |
+
+The specification's access row is the access bench at SS 1.08 V on the extracted array: 2.215 ns at -20 C and 2.116 ns at 100 C in the CI run, against 4 ns (stretch 2.5 ns). Across temperature at SS it moves little (extracted, `make plot-access` at commit 16c3808, doc/plots/README.md):
+
+![Read access against temperature at SS 1.08 V](plots/access_temperature_ss.png)
+
+A write of row 5 and two reads at TT, from the record deck waves (extracted, `make plot-waves` at commit 16c3808, doc/plots/README.md):
+
+![Write and read waveforms at TT](plots/waves_tt.png)
+
+### Power-down and wake-up
+
+The sequencer starts asleep after reset, with the header off, the clamps on and READY low. CLK may stop only while READY or ASLEEP is high.
+
+| Edge | Entry |
+|---|---|
+| E0, rising, samples SLEEP high | READY falls. An access accepted at E0 completes |
+| Falling edge after E1 | ISO rises: wordlines, Q and the precharge gate are clamped, and Q goes low |
+| E2, rising | HDR_OFF and ASLEEP rise. The array keeps VDD |
+
+| Edge | Wake-up |
+|---|---|
+| R0, falling, samples SLEEP low | HDR_OFF and ASLEEP fall, VDDP ramps up, READY rises |
+| R1, rising | ISO falls, and the access presented at R1 is accepted |
+
+A request withdrawn at E1 or E2 returns to active without switching the header. Q stays low after wake-up until the first read.
+
+From the CI run, except the two records:
+
+| Figure | Value | Limit | Corner | Source |
+|---|---|---|---|---|
+| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | 1.269 cycles | at most 2 | ss | extracted |
+| The same with SLEEP falling just after a falling edge | 1.788 cycles | | ss | extracted, record outside CI (doc/records.md) |
+| VDDP over VDD when ISO falls | 0.976 | | ss | extracted |
+| Power-down current, array, header and gated periphery | 909.6 nA | at most 1000 (stretch 400) | ff | extracted |
+| The same after 40 us, larger pattern | 909.8 nA | | ff | extracted, record outside CI (doc/records.md) |
+
+The wake-up from a discharged VDDP at SS (extracted, `make plot-wake` at commit 16c3808):
+
+![Wake-up from a discharged VDDP at SS](plots/wake_ss.png)
+
+## Electrical figures
+
+| Figure | Value | Limit | Corner | Source |
+|---|---|---|---|---|
+| Read access, clock to Q | 2.215 ns at -20 C, 2.116 ns at 100 C | at most 4 ns (stretch 2.5 ns) | ss | extracted |
+| Read noise margin, mean minus 6 sigma, 100 samples | 257.4 mV (mean 368.4 mV, sigma 18.5 mV) | at least 80 mV | fs | schematic |
+| Write margin, mean minus 6 sigma, 100 samples | 237.4 mV (mean 422.4 mV, sigma 30.8 mV) | at least 50 mV | sf | schematic |
+| Read current over the leakage of 15 idle cells on one RBL | 18440 | at least 100 | ff | extracted |
+| Power-down current | 909.6 nA | at most 1000 nA (stretch 400 nA) | ff | extracted |
+| Wake-up | 1.269 cycles | at most 2 cycles | ss | extracted |
+| Active power, reads and writes alternating at 100 MHz | 269.1 uW | at most 500 uW | tt | extracted |
+| Function: unique row patterns, their inverse, power-down and wake-up | 768 bits at every corner | 768 bits | every corner | extracted |
+| Lowest VDDP while a WWL is high, over VDD | 0.958 to 0.970 (lowest at fs) | | every corner | extracted |
+| Highest gate voltage of the boosted wordline path | 1.532 V | at most 1.6 V | ff | schematic row slice |
+| RBL capacitance, down to the sense trip | 23.9 fF | at most 25 fF (project row) | ss | model fit, extracted column |
+| Read current, down to the sense trip | 24.5 uA | at least 19 uA (project row) | ss | model fit, extracted column |
+
+Every figure of the table is from the CI run. The read butterfly at FS 1.08 V 100 C with its largest square (schematic, nominal sample), and the spread of the write margin at SF 1.08 V -20 C (schematic, 100 samples), both from `make plots` at commit 16c3808:
+
+![Read butterfly at FS](plots/rnm_butterfly_fs.png)
+
+![Write margin of 100 samples at SF](plots/wm_histogram_sf.png)
+
+## Sequencer
+
+From the CI run.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Failures of the self-checking testbench and reset test, RTL and gates | 0 | 0 | Icarus, RTL and synthesised gates (doc/seqbench.md) |
+| Worst setup slack, slow and fast Liberty, 5 % derate | 0.154 ns | at least 0 | flow |
+| Worst hold slack, slow and fast Liberty, 5 % derate | 0.130 ns | at least 0 | flow |
+| Routing and antenna violations | 0 | 0 | flow |
+
+## Layout
+
+The drawn core sm_array is 46.44 um by 79.06 um (3672 um2) and holds the 16 x 16 cells, three tap columns and the precharge row (doc/layout.md). In the CI run it passes the kit's KLayout DRC with no error and netgen LVS against its schematic (2400 devices), and our own count of LU.b and wide-metal spacing gives 0. The rest of the macro (decoder, control, sense, write drivers, header and row assists) is not drawn yet, so the macro has no full layout and no area figure. The sequencer alone routes in a 100 um square die around a 60 um core with 584 um2 of cells.
+
+The lower left corner of the drawn array (`make layout-plot`) and the routed sequencer (`make seqflow-plot`, from the flow run at commit 792203a):
+
+![Corner of the drawn array](plots/sm_array_corner.png)
+
+![Routed sequencer](plots/sm_seq_routed.png)
+
+## Open items
+
+Each item that is not met or not built is listed with its reason in signoff/pending. At this landing they are the CPU time of the sign-off (over its budget), the rough tracking of the write transient by the write margin, and the Q pulse inside a read of 0 described above.
