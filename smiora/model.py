@@ -1,5 +1,4 @@
-"""Read access of the real-number model, fitted to this corner's block simulations and
-compared with the whole macro on the extracted array."""
+"""Read access of the real-number model, fitted to the corner's block simulations."""
 
 import argparse
 import os
@@ -11,11 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
+from smiora.access import access_times
 from smiora.waves import DataError, crossings, fail, load, report, supply
 
 ROOT = Path(__file__).resolve().parent.parent
 ROW = 15
 COLUMN = 15
+
+# The access bench's measured read rises at 35 ns, and its row takes the first edge after 34 ns
+ACCESS_AFTER = 34e-9
 
 # The project's cells that the block decks and the reference instantiate, all but the array
 CELLS = [
@@ -315,8 +318,7 @@ def main(argv=None):
 
         # transistors
         cpu_reference = ngspice(folder, "model_access.sp")
-        from smiora.access import access_times
-        times = access_times(folder / "access.dat", 34e-9, vdd)
+        times = access_times(folder / "access.dat", ACCESS_AFTER, vdd)
         tca = max(times.values()) * 1e9
 
         figures = {name: parameters[name] for name in MODEL_PARAMETERS}

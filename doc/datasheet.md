@@ -167,7 +167,7 @@ From the CI run.
 
 ## Layout
 
-The drawn core sm_array is 46.44 um by 79.06 um (3672 um2) and holds the 16 x 16 cells, three tap columns and the precharge row (doc/layout.md). In the CI run it passes the kit's KLayout DRC with no error and netgen LVS against its schematic (2400 devices), and our own count of LU.b and wide-metal spacing gives 0. The rest of the macro (decoder, control, sense, write drivers, header and row assists) is not drawn yet, so the macro has no full layout and no area figure. The sequencer alone routes in a 100 um square die around a 60 um core with 584 um2 of cells.
+The drawn core sm_array is 46.44 um by 79.06 um (3672 um2) and holds the 16 x 16 cells, three tap columns and the precharge row (doc/layout.md). In the CI run it passes the kit's KLayout DRC with no error and netgen LVS against its schematic (2400 devices), and our own count of LU.b and wide-metal spacing gives 0. The rest of the macro (decoder, control, sense, write drivers, header and row assists) is simulated from its schematics and is not drawn, because the specification asks for a drawn array core alone, so the macro has no full layout and no area figure. The sequencer alone routes in a 100 um square die around a 60 um core with 584 um2 of cells.
 
 The lower left corner of the drawn array (`make layout-plot`) and the routed sequencer (`make seqflow-plot`, from the flow run at commit 792203a):
 
