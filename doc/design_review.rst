@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan followed. Each finding below has the fix that the design carries, or the reason there is none, and the test or run that covers it with its result. "signoff run" is the CI run of ``signoff run signoff/smiora.toml`` on a clean clone of commit cb6d543 (2026-12-25), the run of the README's results, whose figures for the benches of the earlier run (commit 76e5662) are the same; "signoff sim" is a single bench at one corner, run while designing. Every figure is from the schematic, except those of benches that hold the drawn array (access, ratio and the whole-macro benches), which simulate its extraction.
+The plan was reviewed before any design work, and a second review of the plan followed. Each finding below has the fix that the design carries, or the reason there is none, and the test or run that covers it with its result. "signoff run" is the CI run of ``signoff run signoff/smiora.toml`` on a clean clone of commit 4802933 (2026-12-25), the run of the README's results, whose figures for the benches of the earlier runs (commits 76e5662 and cb6d543) are the same; "signoff sim" is a single bench at one corner, run while designing. Every figure is from the schematic, except those of benches that hold the drawn array (access, ratio and the whole-macro benches), which simulate its extraction.
 
 First review
 ------------
@@ -79,7 +79,7 @@ First review
      - CI closes only if a function run takes 10 minutes or less.
      - medium
      - Planted faults aim at short benches, every whole-macro bench sets minutes, and the function run's time is measured. The function bench stops CLK during its power-down.
-     - signoff run: the function run took 25.7 to 28.0 CPU-minutes a corner, over the 10 minutes, and the whole of .ci/run 34.9 minutes on 8 cores, over the 30-minute aim (it was 29.5 minutes before the model bench). Not fixed (R5).
+     - signoff run: the function run took 26.4 to 29.2 CPU-minutes a corner, over the 10 minutes, and the whole of .ci/run 35.9 minutes on 8 cores, over the 30-minute aim (it was 29.5 minutes before the model bench). Not fixed (R5).
 
 Second review
 -------------
@@ -147,4 +147,4 @@ The write path and the CI budget were revised after the first landing and review
      - The CI budget was already exceeded by the measured run.
      - medium
      - The cost of a cycle was measured (doc/ci-time.md), the wake-up write rides on the function bench, CLK is a pulse source, every macro bench ends one cycle after its last access, and the hazards ride on the function bench at every corner, so the hazards bench went. The function and power benches run with looser truncation, and the power bench measures 8 cycles instead of 20.
-     - signoff run: 215.3 CPU-minutes summed over every bench (limit 180), of which the model bench and its planted fault take 19.9, and the longest run 28.0 minutes (function at ss, limit 20) (README); the run of commit 76e5662 took 194.0 and the one before it 292.9, part of that difference being the machine's load. trtol = 20, abstol = 1e-10 and vntol = 1e-4 are kept for the function and power benches, whose figures agree with the default run at ss and which they make 18 % and 15 % cheaper; the access and wake benches keep the defaults, because trtol = 20 moved the access time by up to 45 ps (doc/ci-time.md). Not met after three attempts (doc/attempts/ci-budget.md): a function run costs its 4918 transistors times its Newton iterations, and no checked lever halves either. Listed in signoff/pending.
+     - signoff run: 222.8 CPU-minutes summed over every bench (limit 180), of which the model bench and its planted fault take 19.9, and the longest run 29.2 minutes (function at ss, limit 20) (README); the run of commit cb6d543 took 215.3, that of commit 76e5662 194.0 and the one before it 292.9, part of that difference being the machine's load. trtol = 20, abstol = 1e-10 and vntol = 1e-4 are kept for the function and power benches, whose figures agree with the default run at ss and which they make 18 % and 15 % cheaper; the access and wake benches keep the defaults, because trtol = 20 moved the access time by up to 45 ps (doc/ci-time.md). Not met after three attempts (doc/attempts/ci-budget.md): a function run costs its 4918 transistors times its Newton iterations, and no checked lever halves either. Listed in signoff/pending.

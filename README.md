@@ -35,7 +35,7 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
 
 ## Results
 
-The figures are from one run of `.ci/run` on a clean clone of commit cb6d543 (2026-12-25), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF PASS for both. The commits after it add the datasheet, these results and the CPU-time records to the docs, and the reasons in signoff/pending, and change no design, bench or test; the whole CI was not run again for them. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro. The datasheet (doc/datasheet.md) gives the same figures by function, with the model's figures at every corner.
+The figures are from one run of `.ci/run` on a clean clone of commit 4802933 (2026-12-25), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF PASS for both. The run before it, of commit cb6d543, gave the same figures and verdicts; 4802933 added the datasheet and the results of that run, and tidied an import of the model bench. The commit after 4802933 changes only the docs and the reasons in signoff/pending, and the whole CI was not run again for it. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro. The datasheet (doc/datasheet.md) gives the same figures by function, with the model's figures at every corner.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -81,23 +81,23 @@ From ngspice's rusage ("Total analysis time") in the same CI run, summed over ea
 
 | Bench | Runs | CPU minutes, summed | Longest run (minutes) |
 |---|---|---|---|
-| function (every corner) | 5 | 134.7 | 28.0 (ss) |
-| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 37.8 | 0.6 |
-| model (every corner: read and column blocks, and the access deck as reference) | 5 | 16.4 | 3.6 (sf; 2.6 its longest ngspice run) |
-| power (tt) | 1 | 5.2 | 5.2 |
-| wm (sf, 100 samples) | 100 | 5.0 | 0.1 |
-| access (ss, -20 C and 100 C) | 2 | 4.5 | 2.3 |
-| pdcur (ff) | 1 | 4.3 | 4.3 |
+| function (every corner) | 5 | 140.4 | 29.2 (ss) |
+| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 38.1 | 0.5 |
+| model (every corner: read and column blocks, and the access deck as reference) | 5 | 16.5 | 3.5 (ss; 2.5 its longest ngspice run) |
+| power (tt) | 1 | 5.6 | 5.6 |
+| wm (sf, 100 samples) | 100 | 5.8 | 0.1 |
+| access (ss, -20 C and 100 C) | 2 | 4.7 | 2.4 |
+| pdcur (ff) | 1 | 4.5 | 4.5 |
 | model again at ss for its planted fault | 1 | 3.5 | 3.5 |
-| wake (ss) | 1 | 2.5 | 2.5 |
-| wstress (ff), and again for its planted fault | 2 | 0.9 | 0.5 |
-| rnm (fs, 100 samples) | 100 | 0.3 | 0.01 |
-| ratio (ff), in smiora and in sm_array | 2 | 0.3 | 0.19 |
-| Sum | | 215.3 | |
+| wake (ss) | 1 | 2.4 | 2.4 |
+| wstress (ff), and again for its planted fault | 2 | 0.8 | 0.4 |
+| rnm (fs, 100 samples) | 100 | 0.4 | 0.01 |
+| ratio (ff), in smiora and in sm_array | 2 | 0.3 | 0.16 |
+| Sum | | 222.8 | |
 
 The sequencer's benches run no ngspice. seqflow's own run of the flow took 57 CPU-seconds (doc/seqflow.md), and seqbench runs in seconds.
 
-Not met: the sum is 215.3 minutes against 180, every function run is over 20 minutes, and the whole of `.ci/run` took 2091 s (34.9 minutes) on 8 cores, over the 30 minutes aimed at (listed in signoff/pending, with three attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). The previous CI run, of commit 76e5662, took 194.0 CPU-minutes and 29.5 minutes; the model bench and its planted fault add 19.9 CPU-minutes. In this run signoff's benches took 1797 s and the three planted faults 236 s after them.
+Not met: the sum is 222.8 minutes against 180, every function run is over 20 minutes, and the whole of `.ci/run` took 2152 s (35.9 minutes) on 8 cores, over the 30 minutes aimed at (listed in signoff/pending, with three attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). The run of commit cb6d543 took 215.3 CPU-minutes and 34.9 minutes with the same decks, so a few percent is the machine's load, and the run of commit 76e5662, before the model bench, 194.0 CPU-minutes and 29.5 minutes. The model bench and its planted fault add 19.9 CPU-minutes. In this run signoff's benches took 1865 s and the three planted faults 232 s after them.
 
 ## Ports
 
@@ -139,7 +139,7 @@ make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The sequencer's testbench runs with `make seqbench`. The records outside CI run with `make pdcur-settled`, `make wake-late` and `make model-record` (doc/model-record.md), and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`. The datasheet's plots in doc/plots are made with `make plots`, which runs their benches into build/plots and draws each PNG (`make plot-wm` and the like make one).
 
-The whole of `.ci/run` took 2091 s (34.9 minutes) on 8 cores in the CI run under Results, over the 30 minutes aimed at; each bench's CPU time is under Results.
+The whole of `.ci/run` took 2152 s (35.9 minutes) on 8 cores in the CI run under Results, over the 30 minutes aimed at; each bench's CPU time is under Results.
 
 ## Files
 

@@ -44,7 +44,7 @@ Every figure below names its source and its run.
 | model | The real-number SystemVerilog model rtl/smiora_model.sv, fitted to block simulations of the same corner (doc/model.md) |
 | flow | The sequencer routed by the stock OpenROAD flow, timed with the kit's Liberty (doc/seqflow.md) |
 
-"The CI run" is `.ci/run` on a clean clone of commit cb6d543 (2026-12-25), whose `signoff run signoff/smiora.toml` made the figures. The corners are those of the specification:
+"The CI run" is `.ci/run` on a clean clone of commit 4802933 (2026-12-25), whose `signoff run signoff/smiora.toml` made the figures. The run of commit cb6d543 gave the same figures. The corners are those of the specification:
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|

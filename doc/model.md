@@ -38,7 +38,7 @@ The model then runs in Icarus on the access bench's sequence (tb/model_access_tb
 
 ## Results
 
-From `signoff sim signoff/smiora.toml model --corner CORNER` on commit 243c9a6, one run for each corner. The CI run of commit cb6d543 gave the same figures.
+From `signoff sim signoff/smiora.toml model --corner CORNER` on commit 243c9a6, one run for each corner. The CI runs of commits cb6d543 and 4802933 gave the same figures.
 
 | Corner | t_decode (ns) | C_RBL (fF) | I_cell (uA) | I_keeper (uA) | V_trip (V) | RBL, model / block (ns) | tca, model (ns) | tca, transistors (ns) | Error |
 |---|---|---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The read bitline budget of the plan is held at SS 1.08 V -20 C by two project ro
 
 ## Planted fault
 
-tests/faults/sense_pmos_wide.patch draws the sense inverter's PMOS 10 um wide instead of 1.0 um. On a clone of commit 243c9a6 with the patch and `make netlists`, the model bench at ss gave C_RBL 32.4 fF, which fails the rbl_capacitance row, and the model's tca moved from 2.133 to 2.274 ns (the transistors' from 2.215 to 2.402 ns). The fault is a [[fault]] entry, and the CI run of commit cb6d543 caught it the same way.
+tests/faults/sense_pmos_wide.patch draws the sense inverter's PMOS 10 um wide instead of 1.0 um. On a clone of commit 243c9a6 with the patch and `make netlists`, the model bench at ss gave C_RBL 32.4 fF, which fails the rbl_capacitance row, and the model's tca moved from 2.133 to 2.274 ns (the transistors' from 2.215 to 2.402 ns). The fault is a [[fault]] entry, and the CI runs of commits cb6d543 and 4802933 caught it the same way.
 
 ## Long record
 
