@@ -109,7 +109,7 @@ Every whole-macro run starts from an operating point with the .ic states of the 
 
 In the CI run of commit 76e5662 (README, 2026-12-25) the benches took 194.0 CPU-minutes in sum, against 292.9 in the CI run of commit 7b56391. The function bench took 25.8 to 27.9 CPU-minutes a corner (27.9 at ss), 135.2 over its five corners, and the other benches 58.8; the whole of `.ci/run` took 29.5 minutes on 8 cores. Part of the fall is the machine's load and not the design or the benches: the power-down run, whose macro changed only in the clamp switch's width, took 8.7 CPU-minutes in the first run and 4.3 in the second, and the access runs 6.2 and 4.0. The options above save 18 % of a function run when both are measured side by side.
 
-In the CI runs of commits cb6d543 and 4802933 (README, 2026-12-25) the same benches took the same time within a few percent (function 134.7 and 140.4 CPU-minutes, 28.0 and 29.2 at ss), and the real-number model's bench was added. It runs at every corner, and each run simulates two short blocks (46 to 66 CPU-seconds) and the access bench's deck on the whole macro as its reference (117 to 156 CPU-seconds), 16.5 CPU-minutes over the five corners. Its planted fault reruns it at ss (3.5 CPU-minutes). The sum is 222.8 CPU-minutes in the run of 4802933 (215.3 in that of cb6d543), and the whole of `.ci/run` took 35.9 minutes on 8 cores (34.9), with the three planted faults running for 232 s after the benches. The reference is two thirds of the model bench's cost, and the specification asks for it at every corner, since the model is compared with the transistors there.
+In the CI runs of commits cb6d543 and 4802933 (README, 2026-12-25) the same benches took the same time within a few percent (function 134.7 and 140.4 CPU-minutes, 28.0 and 29.2 at ss), and the real-number model's bench was added. It runs at every corner, and each run simulates two short blocks (46 to 69 CPU-seconds over both runs) and the access bench's deck on the whole macro as its reference (115 to 156 CPU-seconds), 16.5 CPU-minutes over the five corners. Its planted fault reruns it at ss (3.5 CPU-minutes). The sum is 222.8 CPU-minutes in the run of 4802933 (215.3 in that of cb6d543), and the whole of `.ci/run` took 35.9 minutes on 8 cores (34.9), with the three planted faults running for 232 s after the benches. The reference is two thirds of the model bench's cost, and the specification asks for it at every corner, since the model is compared with the transistors there.
 
 The budget is still not met: the sum is 43 minutes over 180, every function run is over 20 minutes, and the CI run took 5.9 minutes more than the 30 aimed at. It stays open in signoff/pending, with its three attempts in doc/attempts/ci-budget.md. The whole CI was not run on a 2-core machine; at 223 CPU-minutes its benches alone would take about 111 minutes of the 120-minute stop there.
 
