@@ -103,16 +103,6 @@ def cut_array(text, row=ROW, column=COLUMN, name="sm_array_cut"):
 
 # Runs
 
-def spiceinit(folder):
-    """ngspice's start-up file: one thread and the kit's compiled device models."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    models = sorted(kit.glob("*.osdi"))
-    if not models:
-        raise DataError(f"no compiled device models in {kit}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi '{path}'" for path in models)]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def project_cells(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
     paths = [ROOT / name for name in CELLS] + [kit]
@@ -125,10 +115,8 @@ def project_cells(folder):
 def ngspice(folder, deck):
     """Run one deck in the folder, and return its CPU seconds."""
     log = folder / (Path(deck).stem + ".log")
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=env)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise DataError(f"ngspice exited {result.returncode} on {deck} (see {log})")
@@ -291,14 +279,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         vdd = supply(args.vdd)
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        # signoff's own start-up file gives ngspice one thread and the kit's device models
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"):
             if not os.environ.get(name):
                 raise DataError(f"{name} is not set (the bench runs under signoff)")
         folder = Path(os.environ["SIGNOFF_DIR"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
         # decks and their includes
-        spiceinit(folder)
         shutil.copy(os.environ["SIGNOFF_HEADER"], folder / "model_header.spice")
         project_cells(folder)
         (folder / "model_cut.spice").write_text(cut_array(netlist.read_text()))
