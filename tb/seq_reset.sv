@@ -24,6 +24,16 @@ module seq_reset;
                                     h.dut.sequencer.ISO, h.dut.sequencer.HDR_OFF));
     endtask
 
+    // RST_N low and high again while the clock stays at its level, checks on from the assertion
+    task automatic reset_with_clock_held();
+        h.hold_clock(1);
+        h.RST_N = 1'b0;
+        h.checking = 1'b1;
+        h.hold_clock(2);
+        h.RST_N = 1'b1;
+        h.hold_clock(2);
+    endtask
+
     initial begin
         #10us;
         $display("watchdog: the reset test did not finish within 10 us");
@@ -59,12 +69,7 @@ module seq_reset;
 
             2: begin
                 h.start_case("reset with the clock held low, SLEEP 1");
-                h.hold_clock(1);
-                h.RST_N = 1'b0;
-                h.checking = 1'b1;
-                h.hold_clock(2);
-                h.RST_N = 1'b1;
-                h.hold_clock(2);
+                reset_with_clock_held();
                 h.second_half();
                 h.idle(sleep, 2);
             end
@@ -72,12 +77,7 @@ module seq_reset;
             3: begin
                 h.start_case("reset with the clock held high, SLEEP 0");
                 h.second_half();
-                h.hold_clock(1);
-                h.RST_N = 1'b0;
-                h.checking = 1'b1;
-                h.hold_clock(2);
-                h.RST_N = 1'b1;
-                h.hold_clock(2);
+                reset_with_clock_held();
                 h.clock_cycle();
                 h.idle(sleep, 1);
             end
