@@ -106,25 +106,18 @@ def measure(folder, vdd, stem="hazards"):
     if lowest_at is None:
         raise DataError(f"{macro.path}: no accepted read of a written word with a 1 in it")
 
-    # Q transitions
-    allowed = [high_phases[access.index] for access in accesses if not access.write]
-    allowed += [(rise, rise + CLAMP_WINDOW) for rise in crossings(time, iso, middle, "rise")]
-    stray = 0
+    # Q crossings outside a read and the clamp, and pulses inside a read: two crossings in one high
+    # phase, as when the Q latch opens on a sense output that has not tripped yet and the bit falls back
+    reads = [high_phases[access.index] for access in accesses if not access.write]
+    allowed = reads + [(rise, rise + CLAMP_WINDOW) for rise in crossings(time, iso, middle, "rise")]
+    stray = pulses = 0
     for bit, q in enumerate(outputs):
-        for when in crossings(time, q, middle):
+        edges_of_q = crossings(time, q, middle)
+        for when in edges_of_q:
             if not any(start <= when <= stop for start, stop in allowed):
                 stray += 1
                 notes.append(f"q{bit} crosses at {when * 1e9:.3f} ns, outside a read and the clamp")
-
-    # Q pulses inside a read: two crossings in one high phase, as when the Q latch opens on a
-    # sense output that has not tripped yet and the bit then falls back
-    pulses = 0
-    for bit, q in enumerate(outputs):
-        edges_of_q = crossings(time, q, middle)
-        for access in accesses:
-            if access.write:
-                continue
-            start, stop = high_phases[access.index]
+        for start, stop in reads:
             inside = int(np.count_nonzero((edges_of_q >= start) & (edges_of_q <= stop)))
             if inside >= 2:
                 pulses += inside // 2
