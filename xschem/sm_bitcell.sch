@@ -29,19 +29,19 @@ C {lab_pin.sym} 420 -230 0 0 {name=l9 sig_type=std_logic lab=VDDCELL}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 420 -170 0 0 {name=l11 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=VDDCELL}
-T {twice L1: a write of 0 lifts QB through L2 alone with the row drooped to about 0.55 V, and the wider L2 tips the latch to QB high if the restore finds Q and QB close} 460 -220 0 0 0.2 0.2 {}
+T {twice L1: QB follows the drooping VDDCELL down through L2 before WWL rises, and in a write of 0 the restore under WWL lifts QB through L2 while A2 holds Q low} 460 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -50 0 0 {name=D2 w=0.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -80 0 0 {name=l13 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 380 -50 0 0 {name=l14 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 420 -20 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -50 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {0.2 um has the lowest NMOS off current at minimum length; a longer channel would drain QB faster but leak twice as much} 460 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=A2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=A2 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l17 sig_type=std_logic lab=WBL}
 C {lab_pin.sym} -20 150 0 0 {name=l18 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 20 180 0 0 {name=l19 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 150 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {A2 follows the boosted WWL: the wider it is, the higher Q rises against D1 and the sooner D2 drains QB at SS -20 C} 60 130 0 0 0.2 0.2 {}
+T {A2 follows the boosted WWL, bounded near 1.25 V at SS 1.08 V, and must hold Q above D2's threshold against D1: the slowest write of 1 at SS -20 C took 1.3 ns with 0.5 um and 0.8 ns with 0.8 um} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=E1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l22 sig_type=std_logic lab=RWL}
