@@ -69,11 +69,12 @@ $(BENCH_DECKS) &: scripts/gen_benches.py
 benches: $(BENCH_DECKS) $(SLICE_DECK)
 	cp $(BENCH_DECKS) $(SLICE_DECK) benches/
 
-# Row-slice write deck, typed out by its own script; signoff compares it with the committed copy
-SLICE_DECK := $(BUILD)/benches/wslice.sp
+# Row-slice decks, typed out by their own script; signoff compares them with the committed copies
+SLICE_NAMES := wslice wstress wwake
+SLICE_DECK := $(SLICE_NAMES:%=$(BUILD)/benches/%.sp)
 all: $(SLICE_DECK)
-$(SLICE_DECK): scripts/gen_slice.py
-	$(PYTHON) scripts/gen_slice.py $@
+$(SLICE_DECK) &: scripts/gen_slice.py
+	$(PYTHON) scripts/gen_slice.py $(BUILD)/benches $(SLICE_NAMES)
 
 # Wake-up with SLEEP falling just after a falling edge, recorded outside CI
 wake-late: all deps

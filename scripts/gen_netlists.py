@@ -6,9 +6,15 @@ from pathlib import Path
 
 WORDS = 16
 BITS = 16
-# Delay cells from the write start to the end of the write pulse: WWL must be down 1 ns
-# before the falling edge at SS 1.08 V 100 C, and up long enough to write at SS -20 C.
-WRITE_CHAIN = ["sg13g2_dlygate4sd3_1"] * 4 + ["sg13g2_dlygate4sd1_1"]
+# The write is timed by one chain of sg13g2_dlygate4sd1_1 from the write start, counted in
+# cells: WAS droops the row first, WWL rises once QB has followed the droop down, WAS falls
+# so the row is restored under the wordline, and WWL falls once VDDCELL is back. The sd1
+# cell is used throughout because its delay is the same at SS -20 C and 100 C (0.21 ns),
+# where the sd3 cell is 17 % slower hot, and WWL must be down 1 ns before the falling edge
+# at SS 1.08 V 100 C while the write needs its time at SS and SF -20 C.
+WRITE_LEAD = 4          # WAS up to WWL up: the droop, with QB following it
+WRITE_DROOP = 5         # WWL up to WAS down: the write of 1 in the drooped row
+WRITE_RESTORE = 3       # WAS down to WWL down: VDDCELL back at 0.9 VDD with 0.2 ns to spare
 
 # Estimated wire loads of the periphery. The core is drawn, so the array's own lines
 # come from its extraction.
@@ -132,35 +138,34 @@ def ctrl():
     lines.append("")
 
     lines += [
-        "* access type, held off by ISO",
+        "* access type; a read is held off by ISO",
         "xrd RD ENL WELB ISOB VDDP VSS sg13g2_and3_1",
-        "xwr WR ENL WEL ISOB VDDP VSS sg13g2_and3_1",
+        "xwr WR ENL WEL VDDP VSS sg13g2_and2_1",
         "",
         "* read wordline enable for the high phase",
         "xrden0 RDEN0 RD CLKI VDDP VSS sg13g2_and2_1",
         "xrden RDEN RDEN0 VDDP VSS sg13g2_buf_4",
         "",
     ]
-    # A write is one self-timed pulse from the rising edge, the length of WRITE_CHAIN.
-    # WAS droops the row one delay cell before WWL rises and lets it return one delay cell
-    # after WWL falls, so the droop covers the wordline at both ends.
+    # The write chain starts at the edge whether or not ISO has fallen, and ISO holds off only
+    # the two enables. At the first edge after wake-up ISO falls late, and a chain that waited
+    # for it would bring WWL down late as well.
+    taps = WRITE_LEAD + WRITE_DROOP + WRITE_RESTORE
     lines += [
-        "* write pulse: start, self-timed end",
+        "* write timing chain from the rising edge",
         "xwgo WGO WR CLKI VDDP VSS sg13g2_and2_1",
     ]
-    chain = ["WGO"] + [f"WST{stage}" for stage in range(1, len(WRITE_CHAIN))] + ["WSTOP"]
-    for stage, (source, target, cell) in enumerate(zip(chain, chain[1:], WRITE_CHAIN), start=1):
-        lines.append(f"xwst{stage} {target} {source} VDDP VSS {cell}")
+    source = "WGO"
+    for tap in range(1, taps + 1):
+        lines.append(f"xwd{tap} WD{tap} {source} VDDP VSS sg13g2_dlygate4sd1_1")
+        source = f"WD{tap}"
     lines += [
-        "xwstopb WSTOPB WSTOP VDDP VSS sg13g2_inv_1",
-        "xwpulse WPULSE WGO WSTOPB VDDP VSS sg13g2_and2_1",
         "",
-        "* assist select around the wordline enable",
-        "xwlead WLEAD WPULSE VDDP VSS sg13g2_dlygate4sd1_1",
-        "xwaen0 WAEN0 WPULSE WLEAD VDDP VSS sg13g2_or2_1",
-        "xwaen WAEN WAEN0 VDDP VSS sg13g2_buf_4",
-        "xwren0 WREN0 WPULSE WLEAD VDDP VSS sg13g2_and2_1",
-        "xwren WREN WREN0 VDDP VSS sg13g2_buf_4",
+        "* assist select, then the wordline enable inside it",
+        f"xwasb WASB WD{WRITE_LEAD + WRITE_DROOP} VDDP VSS sg13g2_inv_1",
+        "xwaen WAEN WGO WASB ISOB VDDP VSS sg13g2_and3_2",
+        f"xwstopb WSTOPB WD{taps} VDDP VSS sg13g2_inv_1",
+        f"xwren WREN WD{WRITE_LEAD} WSTOPB ISOB VDDP VSS sg13g2_and3_2",
         "",
     ]
     lines += [
@@ -206,7 +211,7 @@ def top():
 
     lines.append("* row write assists on VDD")
     for row in range(WORDS):
-        lines.append(f"xassist{row} WAS{row} WWL{row} VDDCELL{row} VDD VSS sm_rowassist")
+        lines.append(f"xassist{row} WAS{row} VDDCELL{row} VDD VSS sm_rowassist")
     lines.append("")
 
     lines.append("* array with precharge")
