@@ -90,9 +90,9 @@ bxrest15 xrest15.q 0 i = 1e-3 * pow(10, -15 * min(max(v(sw), 0), 1)) * (v(xrest1
 set wr_singlescale
 set wr_vecnames
 
-* delivered WWL of the boosted row
+* delivered WWL of the boosted row, with the enable whose fall ends it
 tran 50p 5n
-wrdata boost.dat v(wwl)
+wrdata boost.dat v(wwl) v(wren)
 
 * write 1: the cell holds 0, the rest 1
 reset
