@@ -119,9 +119,13 @@ def write_sweep(path, flip, starts_high):
 
 
 def boost_pulse(path, plateau):
-    """WWL driven to VDD at 1 ns, boosted at 1.5 ns along the given (time, level) plateau, falling at 5 ns."""
+    """WWL driven to VDD at 1 ns, boosted at 1.5 ns along the given (time, level) plateau, falling at 5 ns.
+
+    WREN is at half its level at 0.95 ns and again at 4.95 ns, 50 ps ahead of each WWL edge.
+    """
     knots = [(0.0, 0.0), (1 * NS, 0.0), (1.1 * NS, VDD), (1.5 * NS, VDD), *plateau, (5.1 * NS, 0.0)]
-    transient(path, {"v(wwl)": knots}, 6 * NS)
+    enable = signal(0, [(0.95 * NS, 1), (4.95 * NS, 0)])
+    transient(path, {"v(wwl)": knots, "v(wren)": enable}, 6 * NS)
 
 
 FLAT = [(1.6 * NS, 1.3), (5 * NS, 1.3)]
