@@ -6,10 +6,11 @@ import sys
 
 import numpy as np
 
-from smiora.waves import DataError, fail, load, report
+from smiora.waves import DataError, crossings, fail, load, report
 
-PLATEAU_END = 0.9
-FALL_GUARD = 0.1e-9     # seconds kept clear of the falling edge
+PLATEAU = 0.9           # fraction of the peak that counts as already up
+RELEASED = 0.5          # fraction of the peak that WWL is down to once released
+FALL_GUARD = 0.1e-9     # seconds kept clear of the enable's half level
 
 
 def flip_point(path, starts_high):
@@ -34,29 +35,49 @@ def flip_point(path, starts_high):
 
 
 def delivered(path):
-    """Lowest WWL from its first peak to 0.1 ns before it first drops below 90 % of that peak."""
+    """Lowest WWL from its first peak to 0.1 ns before WREN next falls through half its high level."""
     waves = load(path, transient=True)
+    time = waves.scale
     wwl = waves["wwl"]
+    wren = waves["wren"]
     peak = wwl.max()
 
+    # wordline
     if peak == wwl.min():
         raise DataError(f"{path}: WWL is flat, no pulse")
     if peak <= 0:
         raise DataError(f"{path}: WWL never rises above 0 V")
-    if wwl[0] >= PLATEAU_END * peak:
+    if wwl[0] >= PLATEAU * peak:
         raise DataError(f"{path}: WWL starts on its plateau, no rising edge")
 
+    # enable's fall after the peak
+    high = wren.max()
+    if high <= 0:
+        raise DataError(f"{path}: WREN never rises above 0 V, no enable pulse")
     top = int(np.argmax(wwl == peak))
-    below = np.nonzero(wwl[top:] < PLATEAU_END * peak)[0]
-    if not below.size:
-        raise DataError(f"{path}: WWL never falls below 90 % of its peak, no pulse")
-    # The samples on the falling edge above 90 % are not the plateau.
-    time = waves.scale
-    end = top + below[0]
-    kept = (time >= time[top]) & (time <= time[end] - FALL_GUARD)
-    if not kept.any():
-        raise DataError(f"{path}: WWL falls within 0.1 ns of its peak, no plateau")
-    return wwl[kept].min()
+    falls = crossings(time, wren, high / 2, edge="fall")
+    if falls.size and falls[0] <= time[top]:
+        raise DataError(f"{path}: WREN falls before WWL's peak")
+    if wren[top] < high / 2:
+        raise DataError(f"{path}: WREN is low at WWL's peak")
+    if not falls.size:
+        raise DataError(f"{path}: WREN never falls after WWL's peak")
+
+    # WREN also switches the boost, so the boosted rail starts to collapse as soon as WREN
+    # starts to fall, about 45 ps ahead of its half level in the nominal wm run at sf. The
+    # window stops 0.1 ns short of the half level, and WWL is taken at its end as well as at
+    # the samples.
+    fall = falls[0]
+    end = fall - FALL_GUARD
+    if end < time[top]:
+        raise DataError(f"{path}: WREN falls within 0.1 ns of WWL's peak, no plateau")
+    inside = (time >= time[top]) & (time < end)
+    window = np.append(wwl[inside], np.interp(end, time, wwl))
+    if window.min() < RELEASED * peak:
+        raise DataError(f"{path}: WWL falls before WREN does, no plateau")
+    if wwl[time > fall].min(initial=peak) >= RELEASED * peak:
+        raise DataError(f"{path}: WWL never falls below half its peak after WREN falls, no pulse")
+    return window.min()
 
 
 def margins(directory):

@@ -47,8 +47,9 @@ def copy_case(cases, tmp_path, name="known"):
 
 
 def boost_folder(cases, tmp_path, rows):
+    """Case folder whose boost.dat has the given (time in ns, WWL, WREN) rows."""
     folder = copy_case(cases, tmp_path)
-    lines = ["time v(wwl)"] + [f"{time * 1e-9:g} {level:g}" for time, level in rows]
+    lines = ["time v(wwl) v(wren)"] + [f"{time * 1e-9:g} {wwl:g} {wren:g}" for time, wwl, wren in rows]
     (folder / "boost.dat").write_text("\n".join(lines) + "\n")
     return folder
 
@@ -96,12 +97,22 @@ def test_falling_sweep(call, cases, tmp_path):
 
 
 @pytest.mark.parametrize("rows, reason", [
-    ([(0, 1.3), (1, 1.3), (2, 1.3)], "WWL is flat"),
-    ([(0, 0), (1, 1.3), (2, 1.2), (3, 1.18)], "WWL never falls below 90 % of its peak"),
-    ([(0, 1.3), (1, 1.3), (2, 0)], "WWL starts on its plateau"),
-    ([(0, 0), (1, -0.1), (2, 0)], "WWL never rises above 0 V"),
+    ([(0, 1.3, 0), (1, 1.3, 1.2), (2, 1.3, 0)], "WWL is flat"),
+    ([(0, 0, 0), (1, 1.3, 1.2), (2, 1.2, 0), (3, 1.18, 0)], "WWL never falls below half its peak after WREN"),
+    ([(0, 1.3, 1.2), (1, 1.3, 1.2), (2, 0, 0)], "WWL starts on its plateau"),
+    ([(0, 0, 0), (1, -0.1, 1.2), (2, 0, 0)], "WWL never rises above 0 V"),
 ])
 def test_boost_without_a_pulse(call, cases, tmp_path, rows, reason):
+    assert f"boost.dat: {reason}" in refused(call, boost_folder(cases, tmp_path, rows))
+
+
+@pytest.mark.parametrize("rows, reason", [
+    ([(0, 0, 0), (1, 1.3, 0), (2, 1.3, 0), (3, 0, 0)], "WREN never rises above 0 V"),
+    ([(0, 0, 0), (1, 1.3, 1.2), (2, 1.3, 1.2), (3, 0, 1.2)], "WREN never falls after WWL's peak"),
+    ([(0, 0, 0), (0.5, 0, 1.2), (1, 1.2, 0), (2, 1.3, 0), (3, 0, 0)], "WREN falls before WWL's peak"),
+    ([(0, 0, 0), (1, 1.3, 0), (2, 1.2, 1.2), (3, 0, 0)], "WREN is low at WWL's peak"),
+])
+def test_enable_without_a_fall_after_the_peak(call, cases, tmp_path, rows, reason):
     assert f"boost.dat: {reason}" in refused(call, boost_folder(cases, tmp_path, rows))
 
 
@@ -119,6 +130,7 @@ def test_missing_folder(call, tmp_path):
 @pytest.mark.parametrize("name, old, new, reason", [
     ("write0.dat", "v(xcell.qb)", "v(xcell.qbar)", "write0.dat: no vector 'qb'"),
     ("boost.dat", "v(wwl)", "v(rwl)", "boost.dat: no vector 'wwl'"),
+    ("boost.dat", "v(wren)", "v(rden)", "boost.dat: no vector 'wren'"),
 ])
 def test_missing_column(call, cases, tmp_path, name, old, new, reason):
     folder = copy_case(cases, tmp_path)
@@ -131,6 +143,9 @@ def test_missing_column(call, cases, tmp_path, name, old, new, reason):
     ("write0.dat", 10, lambda text: text + " 0.5", "line 11: 4 fields, expected 3"),
     ("write1.dat", 5, lambda text: text.replace("1.2", "nan"), "line 6: value is not finite"),
     ("boost.dat", 4, lambda text: text.replace("1.2", "1.2V"), "line 5: '1.2V' is not a number"),
+    ("boost.dat", 7, lambda text: text.rsplit(" ", 1)[0] + " on", "line 8: 'on' is not a number"),
+    ("boost.dat", 7, lambda text: text.rsplit(" ", 1)[0], "line 8: 2 fields, expected 3"),
+    ("boost.dat", 8, lambda text: text.rsplit(" ", 1)[0] + " nan", "line 9: value is not finite"),
 ])
 def test_garbled_table(call, cases, tmp_path, name, line, edit, reason):
     folder = copy_case(cases, tmp_path)
@@ -149,13 +164,39 @@ def test_empty_boost(call, cases, tmp_path):
 
 def test_falling_edge_samples_are_not_plateau(call, cases, tmp_path):
     # A simulator samples the falling edge densely: 1.30 V down to 0 V in 0.1 ns, every 5 ps.
-    edge = [(4.0 + 0.005 * step, 1.3 * (1 - step / 20)) for step in range(21)]
-    rows = [(0, 0), (1, 1.0), (1.5, 1.3), (3.9, 1.3)] + edge + [(5, 0)]
+    # WREN is through half its level exactly where WWL starts to fall and goes on down with it.
+    edge = [(4.0 + 0.005 * step, 1.3 * (1 - step / 20), max(0.6 * (1 - step / 10), 0)) for step in range(21)]
+    rows = [(0, 0, 0), (0.9, 0, 1.2), (1, 1.0, 1.2), (1.5, 1.3, 1.2), (3.9, 1.3, 1.2)] + edge + [(5, 0, 0)]
     status, figures, _ = call(main, boost_folder(cases, tmp_path, rows))
     assert status == 0
     assert figures["wwl_delivered_mv"] == pytest.approx(1300.0, abs=0.01)
 
 
-def test_pulse_without_plateau(call, cases, tmp_path):
-    rows = [(0, 0), (1, 1.3), (1.05, 0.5), (2, 0)]
-    assert "boost.dat: WWL falls within 0.1 ns of its peak" in refused(call, boost_folder(cases, tmp_path, rows))
+def test_boost_collapse_is_not_plateau(call, cases, tmp_path):
+    # As in the wm bench, the boosted rail collapses from 1.30 V to 1.20 V as WREN starts to fall,
+    # and the decoder releases WWL later. WREN is at half its level 45 ps into the collapse, where
+    # WWL is 1.255 V. Every edge is sampled every 5 ps.
+    collapse = [(4.0 + 0.005 * step, 1.3 - 0.005 * step, max(1.2 - 0.6 * step / 9, 0)) for step in range(1, 21)]
+    release = [(4.15 + 0.005 * step, 1.2 * (1 - step / 20), 0) for step in range(21)]
+    rows = [(0, 0, 0), (0.9, 0, 1.2), (1, 1.0, 1.2), (1.5, 1.3, 1.2), (4.0, 1.3, 1.2)] + collapse + release
+    status, figures, _ = call(main, boost_folder(cases, tmp_path, rows + [(5, 0, 0)]))
+    assert status == 0
+    assert figures["wwl_delivered_mv"] == pytest.approx(1300.0, abs=0.01)
+
+
+def test_level_at_the_window_end_is_interpolated(call, cases, tmp_path):
+    # WREN is at half its level at 3.5 ns, so the window ends at 3.4 ns, between samples, while
+    # WWL sags from 1.2 V to 1.1 V
+    rows = [(0, 0, 0), (0.9, 0, 1.2), (1, 1.3, 1.2), (3, 1.2, 1.2), (4, 1.1, 0), (5, 0, 0)]
+    status, figures, _ = call(main, boost_folder(cases, tmp_path, rows))
+    assert status == 0
+    assert figures["wwl_delivered_mv"] == pytest.approx(1160.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rows, reason", [
+    ([(0, 0, 0), (0.9, 0, 1.2), (1, 1.3, 1.2), (1.05, 0.5, 1.2), (2, 0, 0)], "WWL falls before WREN does"),
+    ([(0, 0, 0), (0.9, 0, 1.2), (1, 1.3, 1.2), (1.05, 1.3, 0.6), (1.1, 1.3, 0), (2, 0, 0)],
+     "WREN falls within 0.1 ns of WWL's peak"),
+])
+def test_pulse_without_plateau(call, cases, tmp_path, rows, reason):
+    assert f"boost.dat: {reason}" in refused(call, boost_folder(cases, tmp_path, rows))
