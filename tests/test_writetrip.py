@@ -9,6 +9,9 @@ from smiora.writetrip import main
 #   write0_smaller: 1.10 V and 0.90 V, plateau at 1.30 V
 #   late:           0.55 V and 1.20 V, plateau at 1.16 V, below the write-1 flip
 #   sag:            0.55 V and 0.98 V, overshoot to 1.38 V, dip to 1.27 V, fall from 1.29 V
+#   droop:          0.55 V and 0.98 V, peak 1.38 V, 1.173 V 0.1 ns before WREN falls, 1.17 V at the edge
+#   overshoot:      0.55 V and 0.98 V, overshoot to 1.50 V, plateau at 1.28 V
+#   *_write0_smaller: the same pulse beside the flips at 1.10 V and 0.90 V
 #   no_flip:        write 0 would flip at 1.6 V, past the end of the sweep
 
 
@@ -17,6 +20,10 @@ from smiora.writetrip import main
     ("write0_smaller", 200.0, 400.0, 200.0, 1300.0),
     ("late", 610.0, -40.0, -40.0, 1160.0),
     ("sag", 720.0, 290.0, 290.0, 1270.0),
+    ("droop", 623.0, 193.0, 193.0, 1173.0),
+    ("droop_write0_smaller", 73.0, 273.0, 73.0, 1173.0),
+    ("overshoot", 730.0, 300.0, 300.0, 1280.0),
+    ("overshoot_write0_smaller", 180.0, 380.0, 180.0, 1280.0),
 ])
 def test_known_margins(call, cases, case, write0, write1, worst, wordline):
     status, figures, _ = call(main, cases / "write" / case)

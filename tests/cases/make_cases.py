@@ -148,6 +148,17 @@ def write_cases(root):
     sag = [(1.6 * NS, 1.38), (1.8 * NS, 1.32), (3 * NS, 1.27), (4.9 * NS, 1.29), (5 * NS, 1.29)]
     write_set(base / "sag", 0.55, 0.98, sag)
 
+    # The boosted rail sags to 15 % below the 1.38 V peak 0.1 ns before WREN is at half its level,
+    # and on to 1.17 V by the WWL edge
+    droop = [(1.6 * NS, 1.38), (1.8 * NS, 1.35), (4.85 * NS, 1.173), (5 * NS, 1.17)]
+    write_set(base / "droop", 0.55, 0.98, droop)
+    write_set(base / "droop_write0_smaller", 1.10, 0.90, droop)
+
+    # Short overshoot to 1.50 V at 1.55 ns, then a flat 1.28 V plateau
+    overshoot = [(1.55 * NS, 1.5), (1.65 * NS, 1.28), (5 * NS, 1.28)]
+    write_set(base / "overshoot", 0.55, 0.98, overshoot)
+    write_set(base / "overshoot_write0_smaller", 1.10, 0.90, overshoot)
+
 
 # Access
 

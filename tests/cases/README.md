@@ -5,7 +5,7 @@ The waveform and curve tables here are synthetic, in the format that ngspice's `
 | Folder | Contents |
 |---|---|
 | butterfly | Ramp, near-step and tanh inverter pairs with known squares, unequal lobes both ways and a monostable pair |
-| write | Rising WWL sweeps of writing 0 and 1 with flips at known levels, each beside a boosted WWL pulse. The worst side is write 1 in one case and write 0 in another, one flip lies above the delivered WWL, one plateau overshoots and dips, and one sweep never flips |
+| write | Rising WWL sweeps of writing 0 and 1 with flips at known levels, each beside a boosted WWL pulse and the WREN that ends it. The worst side is write 1 in one case and write 0 in another, one flip lies above the delivered WWL, one plateau overshoots and dips, and one sweep never flips. A plateau that droops to 85 % of its peak just before WREN falls and one behind a short overshoot each come in both orders of the two margins |
 | access | A clean read, the worst bit in both orders, a glitching Q, an inverted clock and a clock that falls first |
 | memcheck | Writes and reads with one wrong bit, a write refused by READY and a read of an unwritten word |
 | wake | Release from power-down with bits settling at known times, a bit that bounces at a low and at a high bit number, and a SLEEP that is raised again before it falls for good |
