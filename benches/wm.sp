@@ -55,8 +55,8 @@ rwas was_source was 100
 bwwl wwlt_source 0 v = 1.6 * min(max(v(sw) - 1, 0), 1)
 rwwl wwlt_source wwlt 100
 
-* row assist, droop held by WAS and by the swept wordline
-xassist was wwlt vddcell vdd 0 sm_rowassist
+* row assist, droop held by WAS
+xassist was vddcell vdd 0 sm_rowassist
 
 * write drivers: the whole row is written with the value the test cell takes
 vdt dt_source 0 {vdd*(1-qstart)}
