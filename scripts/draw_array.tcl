@@ -254,13 +254,10 @@ proc column_x {column} {
     return [expr {$TAP + $column * $W + ($column >= 8 ? $TAP : 0)}]
 }
 
+# A cell's own origin goes to x y. By default Magic aligns the bounding box instead, which
+# would move a cell whose paint reaches past its edge.
 proc place {cell x y {orientation ""}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    if {$orientation eq ""} {
-        getcell $cell
-    } else {
-        getcell $cell $orientation
-    }
+    getcell $cell {*}$orientation child 0 0 parent ${x}um ${y}um
 }
 
 load sm_array
@@ -268,11 +265,11 @@ set taps [list 0 [expr {$TAP + 8 * $W}] [expr {2 * $TAP + 16 * $W}]]
 set right [expr {3 * $TAP + $COLUMNS * $W}]
 set top [expr {$ROWS * $H}]
 
-# Odd rows are flipped, so a row pair shares its VDD rail and E1 well, and neighbouring
-# pairs share the latch VSS rail
+# Odd rows are flipped, with the cell origin on the row's top edge. A row pair shares its VDD
+# rail and E1 well, and neighbouring pairs share the latch VSS rail.
 for {set row 0} {$row < $ROWS} {incr row} {
-    set y [expr {$row * $H}]
     set flip [expr {$row % 2 ? "v" : ""}]
+    set y [expr {$row % 2 ? ($row + 1) * $H : $row * $H}]
     foreach x $taps {
         place sm_tap $x $y $flip
     }
@@ -281,10 +278,10 @@ for {set row 0} {$row < $ROWS} {incr row} {
     }
 }
 foreach x $taps {
-    place sm_pretap $x -$PRE
+    place sm_pretap $x 0
 }
 for {set column 0} {$column < $COLUMNS} {incr column} {
-    place sm_precharge [column_x $column] -$PRE
+    place sm_precharge [column_x $column] 0
 }
 
 # The last row is flipped, so its VDD rail and well get their other half here
