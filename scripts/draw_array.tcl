@@ -27,7 +27,8 @@ proc mark {name layer x y} {
 
 # Bit cell
 
-# Wells and Activ, bands A (VDD well, E1) to D (latch NMOS) from the bottom
+# Wells and Activ, bands A (VDD well, E1) to D (latch NMOS) from the bottom. A2 lies along
+# the row, and its WBL side runs on over the top edge into the flipped row, which shares it.
 load sm_bitcell
 draw [list \
     nwell 0 0 $W 0.80 \
@@ -43,30 +44,34 @@ draw [list \
     pdiff 0.515 2.91 0.815 3.21 \
     pdiff 0.815 2.91 1.455 3.06 \
     pdiff 1.455 2.91 2.635 3.21 \
-    ndiff 0.005 3.83 0.815 4.33 \
-    ndiff 0.815 3.83 1.255 3.98 \
-    ndiff 1.255 3.83 1.555 4.13 \
-    ndiff 1.555 3.83 1.995 4.03 \
-    ndiff 1.995 3.83 2.295 4.13 \
+    ndiff 0.325 3.83 1.125 4.60 \
+    ndiff 1.125 3.83 1.685 3.98 \
+    ndiff 1.685 3.83 2.065 4.13 \
+    ndiff 2.065 3.83 2.335 4.03 \
+    ndiff 2.335 3.83 2.635 4.13 \
 ]
 
-# Gates: QB runs from E4 through L1 to D1, Q from L2 to D2, RWL joins E1, E3 and E2
+# Gates: QB runs from E4 through L1 to D1, Q from L2 to D2, RWL joins E1, E3 and E2, and WWL
+# turns down from A2 to its contact
 draw {
     poly 0.885 0.93 1.015 2.73
     poly 0.885 2.48 1.185 2.78
-    poly 0.885 2.73 1.385 3.24
-    poly 0.885 3.24 1.015 4.16
+    poly 0.885 2.73 1.385 3.41
+    poly 1.385 3.28 1.615 3.41
+    poly 1.485 3.28 1.615 4.16
     poly 1.795 2.73 2.295 3.39
-    poly 1.795 3.39 1.925 4.21
-    poly 1.595 3.32 1.925 3.62
-    poly 0.345 3.32 0.475 4.51
-    poly 0.145 3.32 0.475 3.62
+    poly 2.135 3.39 2.265 4.21
+    poly 1.865 3.32 2.265 3.62
+    poly 0.125 4.17 1.305 4.30
+    poly 0.125 3.32 0.255 4.30
+    poly 0.125 3.32 0.475 3.62
     poly 1.315 0.16 1.445 1.59
     poly 1.855 0.91 1.985 1.69
     poly 1.315 0.91 1.985 1.04
     poly 1.92 0.67 2.22 1.04
 }
 
+# Metal. The latch VSS rail is on Metal2, since the WBL contacts take the row edge on Metal1.
 draw [list \
     m1 0 0 $W 0.08 \
     m1 1.015 0 1.175 0.47 \
@@ -78,21 +83,20 @@ draw [list \
     m1 0.615 1.13 0.775 2.09 \
     m1 0 1.93 $W 2.09 \
     m1 0.905 2.55 2.565 2.71 \
-    m1 2.405 2.55 2.565 3.44 \
-    m1 2.065 3.28 2.565 3.44 \
-    m1 2.065 3.28 2.225 4.11 \
+    m1 2.405 2.55 2.565 4.11 \
     m1 1.40 2.915 1.81 3.205 \
-    m1 0.585 2.93 0.745 4.11 \
-    m1 0.585 3.39 1.875 3.55 \
+    m1 0.585 2.93 0.745 3.55 \
+    m1 0.585 3.39 2.145 3.55 \
+    m1 0.885 3.39 1.045 4.11 \
     m1 0.105 3.32 0.405 3.635 \
-    m1 0.05 3.85 0.40 4.165 \
-    m1 1.325 3.85 1.485 $H \
-    m1 0 4.52 $W $H \
+    m1 0.405 3.85 0.705 4.73 \
+    m1 1.78 3.85 2.00 4.75 \
     m2 0 0.72 $W 0.92 \
     m2 2.07 1.175 2.28 1.865 \
     m2 1.30 2.915 1.91 3.16 \
     m2 0 3.39 $W 3.59 \
-    m2 0.05 3.875 0.70 4.165 \
+    m2 0.30 3.85 0.76 4.20 \
+    m2 0 4.50 $W $H \
     m3 0.45 0 0.66 $H \
     m3 2.07 0 2.28 $H \
     m3 1.41 2.915 1.80 3.30 \
@@ -111,12 +115,12 @@ draw {
     pdc 0.585 2.98 0.745 3.14
     pdc 1.525 2.98 1.685 3.14
     pdc 2.405 2.98 2.565 3.14
-    ndc 0.075 3.90 0.235 4.06
-    ndc 0.585 3.90 0.745 4.06
-    ndc 1.325 3.90 1.485 4.06
-    ndc 2.065 3.90 2.225 4.06
+    ndc 0.475 4.52 0.635 4.68
+    ndc 0.885 3.90 1.045 4.06
+    ndc 1.795 3.90 1.955 4.06
+    ndc 2.405 3.90 2.565 4.06
     pc 0.955 2.55 1.115 2.71
-    pc 1.665 3.39 1.825 3.55
+    pc 1.935 3.39 2.095 3.55
     pc 0.215 3.39 0.375 3.55
     pc 1.99 0.74 2.15 0.90
     via1 1.97 0.72 2.17 0.92
@@ -126,8 +130,9 @@ draw {
     via2 1.505 2.96 1.705 3.16
     via3 1.505 2.96 1.705 3.16
     via1 0.195 3.39 0.395 3.59
-    via1 0.055 3.92 0.255 4.12
-    via2 0.455 3.92 0.655 4.12
+    via1 0.455 3.95 0.655 4.15
+    via2 0.455 3.95 0.655 4.15
+    via1 1.79 4.50 1.99 4.70
 }
 
 # Precharge and keeper, below row 0, sharing its VDD rail and well
@@ -206,17 +211,16 @@ draw [list \
     nsd 0.40 2.91 1.00 3.21 \
     m1 0 0 $TAP 0.08 \
     m1 0 1.93 $TAP 2.09 \
-    m1 0 4.52 $TAP $H \
     m1 0.42 2.935 0.98 3.185 \
     m1 0.15 0 0.56 0.50 \
     m1 0.80 1.86 1.19 2.16 \
-    m1 0.80 4.10 1.19 $H \
     m2 0 0.72 $TAP 0.92 \
     m2 0 3.39 $TAP 3.59 \
     m2 0.40 2.915 1.00 3.16 \
     m2 0.15 0 0.56 0.50 \
     m2 0.80 1.76 1.19 2.26 \
     m2 0.80 3.90 1.19 $H \
+    m2 0 4.50 $TAP $H \
     m3 0.15 0 0.36 $H \
     m3 0.98 0 1.19 $H \
     m3 0.57 2.62 0.77 3.34 \
@@ -229,7 +233,6 @@ draw [list \
     via2 0.155 0.25 0.355 0.45 \
     via1 0.985 1.91 1.185 2.11 \
     via2 0.985 1.91 1.185 2.11 \
-    via1 0.985 4.15 1.185 4.35 \
     via2 0.985 4.15 1.185 4.35 \
 ]
 
@@ -266,7 +269,7 @@ set right [expr {3 * $TAP + $COLUMNS * $W}]
 set top [expr {$ROWS * $H}]
 
 # Odd rows are flipped, with the cell origin on the row's top edge. A row pair shares its VDD
-# rail and E1 well, and neighbouring pairs share the latch VSS rail.
+# rail and E1 well, and neighbouring pairs share the latch VSS rail and the WBL contacts.
 for {set row 0} {$row < $ROWS} {incr row} {
     set flip [expr {$row % 2 ? "v" : ""}]
     set y [expr {$row % 2 ? ($row + 1) * $H : $row * $H}]
