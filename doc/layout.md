@@ -9,11 +9,11 @@ The array core sm_array is drawn by a Magic script, scripts/draw_array.tcl, whic
 | sm_precharge | 2.64 x 5.05 | Precharge, keeper and their NOR2 for one column |
 | sm_pretap | 1.40 x 5.05 | Precharge-row part of a tap column |
 
-sm_array holds 16 rows of 16 bit cells, tap columns at both ends and between columns 7 and 8, and the precharge row below row 0. It measures 46.44 um by 79.06 um (3672 um2), the half well above the last row included. Odd rows are flipped, so each pair of rows shares its VDD rail and E1 well, and neighbouring pairs share the latch VSS rail.
+sm_array holds 16 rows of 16 bit cells, tap columns at both ends and between columns 7 and 8, and the precharge row below row 0. It measures 46.44 um by 79.06 um (3672 um2), the half well above the last row included. Odd rows are flipped, so each pair of rows shares its VDD rail and E1 well, and neighbouring pairs share the latch VSS rail and the WBL contacts of A2.
 
 ![Lower left corner: precharge row, tap column and two rows of two cells](plots/sm_array_corner.png)
 
-The picture is made by doc/plots/plot_array.py (`make layout-plot`).
+The picture is made by doc/plots/plot_array.py (`make layout-plot`), here from the layout of commit 05c47cc.
 
 ## Bit cell
 
@@ -24,18 +24,20 @@ The cell is built from four bands along the row. The rows of the table are in th
 | A | 0 to 0.80 | VDD n-well, shared with the flipped row below: E1, a well tie, the VDD rail on Metal1 along the row edge |
 | B | 0.80 to 2.60 | Read stack E4, E3 and E2 in one Activ strip, a substrate tie under the VSS rail on Metal1, the RWL contact |
 | C | 2.60 to 3.52 | The row's VDDCELL n-well with L1 and L2 |
-| D | 3.52 to 4.60 | Latch NMOS A2, D1 and D2, the latch VSS rail on Metal1 along the row edge |
+| D | 3.52 to 4.60 | Latch NMOS A2, D1 and D2, the WBL contact shared with the flipped row, the latch VSS rail on Metal2 along the row edge |
 
-The row pitch is set by the wells. The VDD well of E1 and the VDDCELL well of L1 and L2 are on different supplies, so they must be 1.8 um apart (NW.b1). Band B is exactly that wide, and the VDDCELL wells of two neighbouring rows are 1.96 um apart across band D. Band C is the narrowest well that holds the 0.3 um L2 with 0.31 um of well around it. Band D holds A2, whose 0.5 um channel runs across the band. It starts 0.31 um from the VDDCELL well, and A2's gate must end 0.18 um past the channel and 0.18 um from the flipped row's gate end, which makes the band 1.08 um tall.
+The row pitch is set by the wells. The VDD well of E1 and the VDDCELL well of L1 and L2 are on different supplies, so they must be 1.8 um apart (NW.b1). Band B is exactly that wide, and the VDDCELL wells of two neighbouring rows are 2.16 um apart across band D. Band C is the narrowest well that holds the 0.3 um L2 with 0.31 um of well around it.
 
-The pitch grew from 4.50 um to 4.60 um when A2 went from 0.4 um to 0.5 um, because no other band has room to give. Band A is held by the 0.18 um Metal1 space between the VDD rail and the pad of E1's drain contact, band B by NW.b1 and band C by L2. A2 would fit the old height only with its gate along the row and its WBL contact shared with the flipped row on the band D edge. That edge carries the latch VSS rail, so the rail would have to move to another layer.
+In band D the gate of A2 runs along the row, so its 0.8 um channel takes width rather than height. The Q side lies below the gate and holds the Q contact, which D1 shares as its drain. The WBL side lies above the gate and runs on over the row edge into the flipped row, so the two A2 of a row pair share one WBL Activ and one contact, placed on the row edge 0.22 um from either gate. From the VDDCELL well up, the band holds 0.31 um of space to the N+ Activ, 0.34 um of Q side (contact and its spaces), the 0.13 um gate and 0.30 um of the shared WBL side, 1.08 um in all. Along the row, the gate of A2 takes 1.18 um with its end caps, and D1, the VSS contact, D2 and the QB contact fill the rest of the 2.64 um. WWL reaches the gate through a poly line that turns down at the cell's left edge to its contact under the Metal2 WWL line.
 
-The QB gate runs as one poly line from E4 through L1 to D1, and the Q gate from L2 to D2. The RWL poly runs from E1 up through E3, with a bridge under the read strip to E2. Q reaches its gate line through a Metal1 track between the PMOS and NMOS strips, and QB reaches its own below the PMOS strip, so the two wires never cross.
+The pitch grew from 4.50 um to 4.60 um when A2 went from 0.4 um to 0.5 um with its channel across band D. At 0.8 um that drawing would have needed 4.90 um, because no other band has room to give. Band A is held by the 0.18 um Metal1 space between the VDD rail and the pad of E1's drain contact, band B by NW.b1 and band C by L2. With its gate along the row but an Activ of its own, A2 would still have needed 4.635 um, to keep its Q side 0.21 um from that of the flipped row (Act.b). Sharing the WBL side keeps the 4.60 um pitch. The shared contact takes the row edge on Metal1, so the latch VSS rail moved to Metal2. The VSS contact of D1 and D2 reaches it through a via on the row edge, which the flipped row shares.
+
+The QB gate runs as one poly line from E4 through L1 and then steps right above the PMOS strip to D1, and the Q gate runs from L2 to D2. The RWL poly runs from E1 up through E3, with a bridge under the read strip to E2. Q reaches its gate line through a Metal1 track between the PMOS and NMOS strips, and QB reaches its own below the PMOS strip, so the two wires never cross.
 
 | Layer | Runs | Nets |
 |---|---|---|
-| Metal1 | along rows | VDD, VSS (two rails a row), local wiring |
-| Metal2 | along rows | WWL, RWL |
+| Metal1 | along rows | VDD, the VSS rail of band B, local wiring |
+| Metal2 | along rows | WWL, RWL, the latch VSS rail |
 | Metal3 | along columns | WBL, RBL; VDD and VSS straps in the tap columns |
 | Metal4 | along rows | VDDCELL |
 
@@ -45,7 +47,7 @@ VDDCELL sits on Metal4 because on Metal2, 0.23 um from WWL along the whole row, 
 
 Every bit cell has a substrate tie in band B and a VDD well tie in band A. The VDDCELL well of a row is tied in each tap column, so no PMOS lies more than four columns (11.5 um) from its tie. The precharge PMOS share row 0's VDD well and its ties, and the precharge row has a substrate tie along its bottom edge under the VSS rail.
 
-The latch NMOS in band D are at most 2.4 um from the ties of band B, across the VDDCELL well. The kit's KLayout deck and our own script measure LU.b as a straight distance and pass. Magic's LU.b check grows each tie through p-well only, and flags band D because the VDDCELL wells of two rows close it off; see doc/failures/layout-latch-strip-ties.md.
+The latch NMOS in band D are at most 2.6 um from the ties of band B, across the VDDCELL well. The kit's KLayout deck and our own script measure LU.b as a straight distance and pass. Magic's LU.b check grows each tie through p-well only, and flags band D because the VDDCELL wells of two rows close it off; see doc/failures/layout-latch-strip-ties.md.
 
 ## Ports
 
@@ -64,17 +66,19 @@ The straps of all three tap columns join every VDD and VSS rail, so one label ea
 
 ## Extracted wiring
 
-The numbers below are the wiring capacitance of each line in Magic's extraction (parasitics "c", from `signoff extract`), coupling included. The array's netlist carries no line loads of its own, so this is what the drawn lines add. Device capacitances are not included, because they come with the transistors.
+The numbers below are the wiring capacitance of each line in Magic's extraction (parasitics "c", from `signoff extract` at commit 05c47cc), coupling included. The array's netlist carries no line loads of its own, so this is what the drawn lines add. Device capacitances are not included, because they come with the transistors.
 
 | Line | Wiring (fF) | Largest parts (fF) |
 |---|---|---|
-| RBL | 13.8 (16.1 to 16.2 beside a tap column) | WBL 5.6 (3.7 of it the next column's), RWL 1.8, a VDD strap 6.8 beside a tap column |
-| WBL | 13.6 (15.0 in columns 0 and 8) | RBL 5.6, WWL 3.0, a VSS strap 7.1 in columns 0 and 8 |
+| RBL | 13.9 to 14.0 (16.3 beside a tap column) | WBL 5.6 (3.7 of it the next column's), VSS 1.9, RWL 1.8, a VDD strap 6.8 beside a tap column |
+| WBL | 14.3 (15.2 in columns 0 and 8) | RBL 5.6, VSS 2.8 (7.9 beside the VSS strap in columns 0 and 8), WWL 2.0 |
 | RWL | 12.4 to 12.8 | VDD 3.3, VSS 2.8 |
-| WWL | 13.7 | VDDCELL 3.3, WBL 3.0 |
-| VDDCELL | 17.1 to 17.3 | Q and QB of the row 7.1, WWL 3.3 |
-| Q, QB | 0.80 to 0.81, 0.97 to 1.01 | VSS, VDDCELL, each other |
+| WWL | 14.5 | VSS 4.4, VDDCELL 3.3, WBL 2.0 |
+| VDDCELL | 17.0 to 17.3 | Q and QB of the row 7.1, WWL 3.3 |
+| Q, QB | 0.81 to 0.82, 0.99 to 1.06 | VSS, VDDCELL, each other |
 | PCREQ, ISO | 21.6, 19.2 | each other 10.6 |
+
+With A2 across band D at 0.5 um, RBL carried 13.8 fF, WBL 13.6 fF and WWL 13.7 fF. RBL gained 0.12 fF, most of it where it crosses the latch VSS rail on Metal2. WWL gained 0.8 fF, with 2.1 fF more to VSS and 1.7 fF less to WBL and to the flipped row's WWL.
 
 ## Sign-off
 
