@@ -12,11 +12,14 @@ WORDS = 16
 SOURCE_OHMS = 100
 READ_AFTER = 6e-9       # each word is read back from the cells this long after its edge
 
-# Loads on lines the slice leaves out: each WBL runs past 15 more rows (13 fF of extracted
-# wire and 4 fF of A2 drains), and every other row's wordline carries 14 fF of extracted wire
-# and 16 A2 gates.
-WBL_FF = 17
-WORDLINE_FF = 22
+# Loads from the drawn array's extraction (doc/layout.md). The slice's row 0 is schematic
+# cells, so its lines get the array's wiring: WWL 14.5 fF, RWL 12.5 fF and VDDCELL 17 fF, of
+# which 7 fF couples to the cells' Q and QB and is tied to ground here. Each WBL runs past
+# 15 more rows (14.3 fF of wire and 6 fF of A2 drains), and every other row's wordline
+# carries its wire and 16 A2 gates.
+ROW_WIRE_FF = {"wwl0": 14.5, "rwl0": 12.5, "vddcell0": 17}
+WBL_FF = 20
+WORDLINE_FF = 28
 
 # The write transient's words, one for each edge, from row 0 holding START_WORD. Most of the
 # row flips to 0 and back to 1 while column 0 goes the opposite way each time, then column 0
@@ -175,6 +178,9 @@ def slice_netlist(words, start, wake=False):
     lines.append("* write drivers, with the 15 other cells of each column as WBL load")
     for bit in range(BITS):
         lines += [f"xwdrv{bit} dl{bit} wbl{bit} vddp 0 sm_wdrv", f"xcw_wbl{bit} wbl{bit} 0 cparasitic c={WBL_FF}f"]
+    lines.append("")
+    lines.append("* wiring of row 0")
+    lines += [f"xcw_{net} {net} 0 cparasitic c={load}f" for net, load in ROW_WIRE_FF.items()]
     lines.append("")
     lines.append("* wordline loads of the rows without cells")
     for row in range(1, WORDS):

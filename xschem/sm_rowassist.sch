@@ -22,12 +22,12 @@ C {lab_pin.sym} 420 -330 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 -300 0 0 {name=l10 lab=VDDCELL}
 C {lab_pin.sym} 420 -270 0 0 {name=l11 lab=VDDCELL}
 C {lab_pin.sym} 420 -300 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MSINK w=6u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MSINK w=9u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l13 lab=VDDCELL}
 C {lab_pin.sym} 380 -100 0 0 {name=l14 lab=VDDCELL}
 C {lab_pin.sym} 420 -70 0 0 {name=l15 lab=SM}
 C {lab_pin.sym} 420 -100 0 0 {name=l16 lab=VSS}
-T {droop level: a PMOS diode from VDD against an NMOS diode to ground, about 0.42 V at SS 1.08 V -20 C with half the row written each way. MLIFT is short so that it loads VDDCELL with little gate: the row must reach its level within the four delay cells before WWL.} 450 -350 0 0 0.2 0.2 {}
+T {droop level: a PMOS diode from VDD against an NMOS diode to ground, about 0.41 V at SS 1.08 V -20 C with one cell written 1 and 15 written 0. MLIFT is short so that it loads VDDCELL with little gate: the row must reach its level within the four delay cells before WWL. MSINK is 9 um: at 6 um the droop held near 0.43 V, and a cell with a weak A2 left its QB above Q under the wordline (one sample in 30 at SS -20 C).} 450 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MSW1 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l17 lab=SM}
 C {lab_pin.sym} 380 100 0 0 {name=l18 lab=WAS}

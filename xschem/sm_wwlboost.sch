@@ -33,10 +33,10 @@ C {lab_pin.sym} 380 -100 0 0 {name=l14 lab=KB}
 C {lab_pin.sym} 420 -70 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 -100 0 0 {name=l16 lab=VSS}
 T {bottom-plate driver: CB swings in about 0.2 ns} 450 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CB model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CB model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -230 0 0 {name=l17 lab=VBST}
 C {lab_pin.sym} 800 -170 0 0 {name=l18 lab=BOT}
-T {the bound of the boost: about 63 fF against the rail, the drivers' wells and the selected WWL, a kick of at most 0.24 VDDP with worst-case capacitors and the lightest WWL load, so VBST stays under 1.6 V at VDD 1.32 V at every corner and temperature. No clamp is needed, and none bleeds the plateau where the write needs it.} 850 -240 0 0 0.2 0.2 {}
+T {the bound of the boost: about 87 fF against the rail, the drivers' wells and the selected WWL with its 14.5 fF of wire, a kick of about 0.2 VDDP (WWL 1.28 V to 1.32 V at SS and SF 1.08 V -20 C), so VBST stays under 1.6 V at VDD 1.32 V at every corner and temperature (1.583 V at SS 1.32 V -20 C). 7.2 um left one SF sample unwritten. No clamp is needed, and none bleeds the plateau where the write needs it.} 850 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MGP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l19 lab=VBST}
 C {lab_pin.sym} 1180 -300 0 0 {name=l20 lab=KB}
