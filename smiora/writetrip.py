@@ -9,6 +9,7 @@ import numpy as np
 from smiora.waves import DataError, crossings, fail, load, report
 
 PLATEAU = 0.9           # fraction of the peak that counts as already up
+ARRIVED = 0.99          # fraction of the peak where WWL has reached its plateau and the window opens
 RELEASED = 0.5          # fraction of the peak that WWL is down to once released
 FALL_GUARD = 0.1e-9     # seconds kept clear of the enable's half level
 
@@ -35,7 +36,11 @@ def flip_point(path, starts_high):
 
 
 def delivered(path):
-    """Lowest WWL from its first peak to 0.1 ns before WREN next falls through half its high level."""
+    """Lowest WWL from where it first reaches 99 % of its peak to 0.1 ns before WREN next falls
+    through half its high level.
+
+    A plateau that still creeps up until the enable falls has its peak at the end of the pulse,
+    so the window opens where WWL arrives within 1 % of the peak, not at the peak itself."""
     waves = load(path, transient=True)
     time = waves.scale
     wwl = waves["wwl"]
@@ -54,14 +59,15 @@ def delivered(path):
     high = wren.max()
     if high <= 0:
         raise DataError(f"{path}: WREN never rises above 0 V, no enable pulse")
-    top = int(np.argmax(wwl == peak))
+    arrived = ARRIVED * peak
+    start = crossings(time, wwl, arrived, edge="rise")[0]
     falls = crossings(time, wren, high / 2, edge="fall")
-    if falls.size and falls[0] <= time[top]:
-        raise DataError(f"{path}: WREN falls before WWL's peak")
-    if wren[top] < high / 2:
-        raise DataError(f"{path}: WREN is low at WWL's peak")
+    if falls.size and falls[0] <= start:
+        raise DataError(f"{path}: WREN falls before WWL reaches its plateau")
+    if np.interp(start, time, wren) < high / 2:
+        raise DataError(f"{path}: WREN is low as WWL reaches its plateau")
     if not falls.size:
-        raise DataError(f"{path}: WREN never falls after WWL's peak")
+        raise DataError(f"{path}: WREN never falls after WWL reaches its plateau")
 
     # WREN also switches the boost, so the boosted rail starts to collapse as soon as WREN
     # starts to fall, about 45 ps ahead of its half level in the nominal wm run at sf. The
@@ -69,9 +75,9 @@ def delivered(path):
     # the samples.
     fall = falls[0]
     end = fall - FALL_GUARD
-    if end < time[top]:
-        raise DataError(f"{path}: WREN falls within 0.1 ns of WWL's peak, no plateau")
-    inside = (time >= time[top]) & (time < end)
+    if end < start:
+        raise DataError(f"{path}: WREN falls within 0.1 ns of WWL reaching its plateau, no plateau")
+    inside = (time >= start) & (time < end)
     window = np.append(wwl[inside], np.interp(end, time, wwl))
     if window.min() < RELEASED * peak:
         raise DataError(f"{path}: WWL falls before WREN does, no plateau")

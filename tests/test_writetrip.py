@@ -115,9 +115,9 @@ def test_boost_without_a_pulse(call, cases, tmp_path, rows, reason):
 
 @pytest.mark.parametrize("rows, reason", [
     ([(0, 0, 0), (1, 1.3, 0), (2, 1.3, 0), (3, 0, 0)], "WREN never rises above 0 V"),
-    ([(0, 0, 0), (1, 1.3, 1.2), (2, 1.3, 1.2), (3, 0, 1.2)], "WREN never falls after WWL's peak"),
-    ([(0, 0, 0), (0.5, 0, 1.2), (1, 1.2, 0), (2, 1.3, 0), (3, 0, 0)], "WREN falls before WWL's peak"),
-    ([(0, 0, 0), (1, 1.3, 0), (2, 1.2, 1.2), (3, 0, 0)], "WREN is low at WWL's peak"),
+    ([(0, 0, 0), (1, 1.3, 1.2), (2, 1.3, 1.2), (3, 0, 1.2)], "WREN never falls after WWL reaches its plateau"),
+    ([(0, 0, 0), (0.5, 0, 1.2), (1, 1.2, 0), (2, 1.3, 0), (3, 0, 0)], "WREN falls before WWL reaches its plateau"),
+    ([(0, 0, 0), (1, 1.3, 0), (2, 1.2, 1.2), (3, 0, 0)], "WREN is low as WWL reaches its plateau"),
 ])
 def test_enable_without_a_fall_after_the_peak(call, cases, tmp_path, rows, reason):
     assert f"boost.dat: {reason}" in refused(call, boost_folder(cases, tmp_path, rows))
@@ -200,10 +200,22 @@ def test_level_at_the_window_end_is_interpolated(call, cases, tmp_path):
     assert figures["wwl_delivered_mv"] == pytest.approx(1160.0, abs=0.01)
 
 
+def test_creeping_plateau(call, cases, tmp_path):
+    # As in the wm bench at SS -20 C: WWL reaches 1.30 V at 2 ns and creeps up to its peak of
+    # 1.32 V at 4 ns, sampled every 0.1 ns, inside the 0.1 ns before WREN's half level at 4.05 ns.
+    # The window opens where WWL first reaches 99 % of the peak (1.3068 V, at 2.68 ns), and its
+    # lowest sample is the first one after that, 1.307 V at 2.7 ns.
+    creep = [(2 + 0.1 * step, 1.3 + 0.001 * step, 1.2) for step in range(21)]
+    rows = [(0, 0, 0), (0.9, 0, 1.2), (1, 1.2, 1.2)] + creep + [(4.05, 1.32, 0.6), (4.1, 0.5, 0), (5, 0, 0)]
+    status, figures, _ = call(main, boost_folder(cases, tmp_path, rows))
+    assert status == 0
+    assert figures["wwl_delivered_mv"] == pytest.approx(1307.0, abs=0.01)
+
+
 @pytest.mark.parametrize("rows, reason", [
     ([(0, 0, 0), (0.9, 0, 1.2), (1, 1.3, 1.2), (1.05, 0.5, 1.2), (2, 0, 0)], "WWL falls before WREN does"),
     ([(0, 0, 0), (0.9, 0, 1.2), (1, 1.3, 1.2), (1.05, 1.3, 0.6), (1.1, 1.3, 0), (2, 0, 0)],
-     "WREN falls within 0.1 ns of WWL's peak"),
+     "WREN falls within 0.1 ns of WWL reaching its plateau"),
 ])
 def test_pulse_without_plateau(call, cases, tmp_path, rows, reason):
     assert f"boost.dat: {reason}" in refused(call, boost_folder(cases, tmp_path, rows))
