@@ -12,4 +12,4 @@ The droop from 1.08 V to about 0.52 V in 0.3 ns coupled QB of every cell holding
 
 ## Fix
 
-The row is restored under the wordline. WAS falls three delay cells before WWL, VDDCELL is back at 0.9 VDD at least 0.29 ns before WWL falls in every sample at SS and SF, and L2 at the full supply lifts QB while A2 still holds Q at 0 V. Every write of 0 is complete before WWL falls. The droop starts four delay cells ahead of WWL, so A2 pulls Q down from the drooped level rather than from VDD, and no storage node goes more than 0.23 V below ground. wtran now measures Q - QB of all 16 cells at WWL's fall in every word, with words that flip most of the row both ways and column 0 the opposite way; its smallest figure over 90 samples at SS (-20 C and 100 C) and SF is 0.92 VDD, against the row's 0.3 VDD (`signoff sim signoff/smiora.toml wtran` on commit e9c2c44).
+The row is restored under the wordline. WAS falls three delay cells before WWL, VDDCELL was back at 0.9 VDD at least 0.29 ns before WWL fell in every sample at SS and SF, and L2 at the full supply lifts QB while A2 still holds Q at 0 V. Every write of 0 is complete before WWL falls. The droop starts four delay cells ahead of WWL, so A2 pulls Q down from the drooped level rather than from VDD, and no storage node goes more than 0.23 V below ground. wtran now measures Q - QB of all 16 cells at WWL's fall in every word, with words that flip most of the row both ways and column 0 the opposite way; its smallest figure over 90 samples at SS (-20 C and 100 C) and SF was 0.92 VDD, against the row's 0.3 VDD (`signoff sim signoff/smiora.toml wtran` on commit e9c2c44). With the drawn array's wiring in the slice, the 7.6 um boost capacitor and the 9 um sink it is 0.926 VDD, VDDCELL is back at least 0.28 ns before WWL falls, and no storage node goes more than 0.218 V below ground (the same command on the design of this landing).
