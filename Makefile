@@ -66,15 +66,15 @@ all: $(BENCH_DECKS)
 $(BENCH_DECKS) &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py $(BUILD)/benches $(GENERATED_BENCHES)
 
-benches: $(BENCH_DECKS) $(SLICE_DECK)
-	cp $(BENCH_DECKS) $(SLICE_DECK) benches/
-
 # Row-slice decks, typed out by their own script; signoff compares them with the committed copies
 SLICE_NAMES := wslice wstress wwake
 SLICE_DECK := $(SLICE_NAMES:%=$(BUILD)/benches/%.sp)
 all: $(SLICE_DECK)
 $(SLICE_DECK) &: scripts/gen_slice.py
 	$(PYTHON) scripts/gen_slice.py $(BUILD)/benches $(SLICE_NAMES)
+
+benches: $(BENCH_DECKS) $(SLICE_DECK)
+	cp $(BENCH_DECKS) $(SLICE_DECK) benches/
 
 # Wake-up with SLEEP falling just after a falling edge, recorded outside CI
 wake-late: all deps

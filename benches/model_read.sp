@@ -58,22 +58,22 @@ xrowdec al0 al0b al1 al1b al2 al2b al3 al3b rden wren waen iso
 + vddp 0 sm_rowdec
 
 * row assists and write drivers
-xassist0 was0 wwl0 vddcell0 vdd 0 sm_rowassist
-xassist1 was1 wwl1 vddcell1 vdd 0 sm_rowassist
-xassist2 was2 wwl2 vddcell2 vdd 0 sm_rowassist
-xassist3 was3 wwl3 vddcell3 vdd 0 sm_rowassist
-xassist4 was4 wwl4 vddcell4 vdd 0 sm_rowassist
-xassist5 was5 wwl5 vddcell5 vdd 0 sm_rowassist
-xassist6 was6 wwl6 vddcell6 vdd 0 sm_rowassist
-xassist7 was7 wwl7 vddcell7 vdd 0 sm_rowassist
-xassist8 was8 wwl8 vddcell8 vdd 0 sm_rowassist
-xassist9 was9 wwl9 vddcell9 vdd 0 sm_rowassist
-xassist10 was10 wwl10 vddcell10 vdd 0 sm_rowassist
-xassist11 was11 wwl11 vddcell11 vdd 0 sm_rowassist
-xassist12 was12 wwl12 vddcell12 vdd 0 sm_rowassist
-xassist13 was13 wwl13 vddcell13 vdd 0 sm_rowassist
-xassist14 was14 wwl14 vddcell14 vdd 0 sm_rowassist
-xassist15 was15 wwl15 vddcell15 vdd 0 sm_rowassist
+xassist0 was0 vddcell0 vdd 0 sm_rowassist
+xassist1 was1 vddcell1 vdd 0 sm_rowassist
+xassist2 was2 vddcell2 vdd 0 sm_rowassist
+xassist3 was3 vddcell3 vdd 0 sm_rowassist
+xassist4 was4 vddcell4 vdd 0 sm_rowassist
+xassist5 was5 vddcell5 vdd 0 sm_rowassist
+xassist6 was6 vddcell6 vdd 0 sm_rowassist
+xassist7 was7 vddcell7 vdd 0 sm_rowassist
+xassist8 was8 vddcell8 vdd 0 sm_rowassist
+xassist9 was9 vddcell9 vdd 0 sm_rowassist
+xassist10 was10 vddcell10 vdd 0 sm_rowassist
+xassist11 was11 vddcell11 vdd 0 sm_rowassist
+xassist12 was12 vddcell12 vdd 0 sm_rowassist
+xassist13 was13 vddcell13 vdd 0 sm_rowassist
+xassist14 was14 vddcell14 vdd 0 sm_rowassist
+xassist15 was15 vddcell15 vdd 0 sm_rowassist
 xwdrv0 dl0 wbl0 vddp 0 sm_wdrv
 xwdrv1 dl1 wbl1 vddp 0 sm_wdrv
 xwdrv2 dl2 wbl2 vddp 0 sm_wdrv
@@ -119,39 +119,55 @@ xsense13 vdd len iso so13 q13 vddp 0 sm_sense
 xsense14 vdd len iso so14 q14 vddp 0 sm_sense
 xsense15 rbl15 len iso so15 q15 vddp 0 sm_sense
 
-* Q load: 10 fF and a kit flip-flop on each bit, as in the access bench
+* Q load: 10 fF and a register's D and clock inputs on each bit, as in the access bench
 xcq0 q0 0 cparasitic c=10f
-xff0 qf0 clk q0 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd0 qd0 q0 vdrive 0 sg13g2_inv_1
+xqclk0 qclk0 clk vdrive 0 sg13g2_inv_1
 xcq1 q1 0 cparasitic c=10f
-xff1 qf1 clk q1 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd1 qd1 q1 vdrive 0 sg13g2_inv_1
+xqclk1 qclk1 clk vdrive 0 sg13g2_inv_1
 xcq2 q2 0 cparasitic c=10f
-xff2 qf2 clk q2 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd2 qd2 q2 vdrive 0 sg13g2_inv_1
+xqclk2 qclk2 clk vdrive 0 sg13g2_inv_1
 xcq3 q3 0 cparasitic c=10f
-xff3 qf3 clk q3 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd3 qd3 q3 vdrive 0 sg13g2_inv_1
+xqclk3 qclk3 clk vdrive 0 sg13g2_inv_1
 xcq4 q4 0 cparasitic c=10f
-xff4 qf4 clk q4 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd4 qd4 q4 vdrive 0 sg13g2_inv_1
+xqclk4 qclk4 clk vdrive 0 sg13g2_inv_1
 xcq5 q5 0 cparasitic c=10f
-xff5 qf5 clk q5 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd5 qd5 q5 vdrive 0 sg13g2_inv_1
+xqclk5 qclk5 clk vdrive 0 sg13g2_inv_1
 xcq6 q6 0 cparasitic c=10f
-xff6 qf6 clk q6 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd6 qd6 q6 vdrive 0 sg13g2_inv_1
+xqclk6 qclk6 clk vdrive 0 sg13g2_inv_1
 xcq7 q7 0 cparasitic c=10f
-xff7 qf7 clk q7 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd7 qd7 q7 vdrive 0 sg13g2_inv_1
+xqclk7 qclk7 clk vdrive 0 sg13g2_inv_1
 xcq8 q8 0 cparasitic c=10f
-xff8 qf8 clk q8 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd8 qd8 q8 vdrive 0 sg13g2_inv_1
+xqclk8 qclk8 clk vdrive 0 sg13g2_inv_1
 xcq9 q9 0 cparasitic c=10f
-xff9 qf9 clk q9 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd9 qd9 q9 vdrive 0 sg13g2_inv_1
+xqclk9 qclk9 clk vdrive 0 sg13g2_inv_1
 xcq10 q10 0 cparasitic c=10f
-xff10 qf10 clk q10 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd10 qd10 q10 vdrive 0 sg13g2_inv_1
+xqclk10 qclk10 clk vdrive 0 sg13g2_inv_1
 xcq11 q11 0 cparasitic c=10f
-xff11 qf11 clk q11 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd11 qd11 q11 vdrive 0 sg13g2_inv_1
+xqclk11 qclk11 clk vdrive 0 sg13g2_inv_1
 xcq12 q12 0 cparasitic c=10f
-xff12 qf12 clk q12 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd12 qd12 q12 vdrive 0 sg13g2_inv_1
+xqclk12 qclk12 clk vdrive 0 sg13g2_inv_1
 xcq13 q13 0 cparasitic c=10f
-xff13 qf13 clk q13 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd13 qd13 q13 vdrive 0 sg13g2_inv_1
+xqclk13 qclk13 clk vdrive 0 sg13g2_inv_1
 xcq14 q14 0 cparasitic c=10f
-xff14 qf14 clk q14 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd14 qd14 q14 vdrive 0 sg13g2_inv_1
+xqclk14 qclk14 clk vdrive 0 sg13g2_inv_1
 xcq15 q15 0 cparasitic c=10f
-xff15 qf15 clk q15 vdrive vdrive 0 sg13g2_dfrbpq_1
+xqd15 qd15 q15 vdrive 0 sg13g2_inv_1
+xqclk15 qclk15 clk vdrive 0 sg13g2_inv_1
 
 * VDDP discharged, and the cells of the cut: column 15 holds 1 but for row 15, and row 15 holds 0
 .ic v(vddp)=0
@@ -191,7 +207,9 @@ xff15 qf15 clk q15 vdrive vdrive 0 sg13g2_dfrbpq_1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(iso) v(vddp) v(rwl15) v(rbl15) v(so15) v(len) v(q15)
-tran 0.1n 40n
+* uic: the transient starts from these states and the sources, without an operating point
+* the run stops 1 ns after CLK falls on the read at 35 ns, as in the access bench
+tran 0.1n 41n uic
 wrdata model_read.dat v(clk) v(iso) v(vddp) v(rwl15) v(rbl15) v(so15) v(len) v(q15)
 rusage all
 .endc

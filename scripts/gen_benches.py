@@ -46,6 +46,9 @@ class Bench:
     sleep_delay: float = INPUT_DELAY  # SLEEP moves this long after the rising edge before
     step: float = 0.1e-9            # also ngspice's largest step
     options: str = MACRO_OPTIONS
+    # Start the transient from the .ic states and the sources without an operating point: the
+    # short benches spent about half their time in it (doc/ci-time.md).
+    uic: bool = False
 
     def edge_time(self, index):
         return FIRST_EDGE + index * PERIOD
@@ -136,11 +139,15 @@ def macro_pins(own=""):
 
 
 def q_load(tag=""):
-    """10 fF and a kit flip-flop on each Q bit."""
+    """10 fF and the input stages of the register that captures each Q bit."""
+    # No figure is a register's capture of Q, so an inv_1 stands for the flip-flop's D input
+    # (its 740 nm gate loads Q a little more than D's 420 nm), and another inv_1 for its clock
+    # input, which is exactly that inverter. 64 transistors in place of 512 (doc/ci-time.md).
     lines = []
     for bit in range(BITS):
         lines.append(f"xcq{tag}{bit} q{tag}{bit} 0 cparasitic c=10f")
-        lines.append(f"xff{tag}{bit} qf{tag}{bit} clk q{tag}{bit} vdrive vdrive 0 sg13g2_dfrbpq_1")
+        lines.append(f"xqd{tag}{bit} qd{tag}{bit} q{tag}{bit} vdrive 0 sg13g2_inv_1")
+        lines.append(f"xqclk{tag}{bit} qclk{tag}{bit} clk vdrive 0 sg13g2_inv_1")
     return lines
 
 
@@ -173,7 +180,7 @@ def deck(bench):
             lines += driven_input(name, f"pwl({pwl(values, bench)})")
     lines.append("")
 
-    lines.append("* Q load: 10 fF and a kit flip-flop on each bit")
+    lines.append("* Q load: 10 fF and a register's D and clock inputs on each bit")
     lines += q_load()
     lines.append("")
 
@@ -190,7 +197,7 @@ def deck(bench):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(bench.saves + ["v(vdrive)"]),
-        f"tran {seconds(bench.step)} {seconds(bench.stop)}",
+        f"tran {seconds(bench.step)} {seconds(bench.stop)}" + (" uic" if bench.uic else ""),
         "let half = v(vdrive)[0] / 2",
     ]
     lines += bench.control
@@ -285,7 +292,7 @@ def access_bench():
     ]
     # The run stops 1 ns after CLK falls, once the Q latch has closed on the measured read.
     bench = Bench("access", "Smiora access bench: read of 0 on row 15 after a read of 1", edges,
-                  tail=PERIOD / 2 + 1e-9, saves=saves, control=control)
+                  tail=PERIOD / 2 + 1e-9, saves=saves, control=control, uic=True)
     bench.preset = {14: 0xFFFF, 15: 0x0000}
     return bench
 
@@ -316,7 +323,7 @@ def wake_bench():
         "wrdata wake.dat v(sleep) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
     ]
     bench = Bench("wake", "Smiora wake-up bench: release with VDDP discharged, read at the first accepting edge",
-                  edges, reset_edges=1, tail=PERIOD - 1e-9, saves=saves, control=control, sleep_from_flop=True)
+                  edges, reset_edges=1, tail=PERIOD - 1e-9, saves=saves, control=control, sleep_from_flop=True, uic=True)
     bench.preset = {9: WAKE_WORD}
     return bench
 
@@ -509,7 +516,7 @@ def ratio_deck():
     for row in range(WORDS):
         lines.append(f"rwwl{row} wwl{row} 0 {SOURCE_OHMS}")
         lines.append(f"rwas{row} was{row} 0 {SOURCE_OHMS}")
-        lines.append(f"xassist{row} was{row} wwl{row} vddcell{row} vdd 0 sm_rowassist")
+        lines.append(f"xassist{row} was{row} vddcell{row} vdd 0 sm_rowassist")
     lines.append("")
     # The sources on RBL stand where the sense stage would trip: the current into each is the measurement.
     lines.append("* RBL held at the sense trip, WBL low, precharge off, keepers off")

@@ -125,12 +125,12 @@ def test_rbl_capacitance_needs_the_swing():
 
 # Read block
 
-def read_table(path, len_delay=0.925e-9, so_at=36.1e-9, q_fall_at=36.3e-9):
+def read_table(path, len_delay=0.925e-9, so_at=36.1e-9, q_fall_at=36.3e-9, stop=40e-9, q_bounce=None):
     """Rising clock edges at 5, 15, 25 and 35 ns. Edges are 50 ps ramps, named here by their
     50 % points: RWL up 0.5 ns after the edge at 35 ns (0.8 ns at R1) at 0.98 VDD, LEN
     len_delay after every edge, RBL falling at 1.35 V/ns once RWL is at 90 %, Q rising at
     26.2 ns on the read of 1."""
-    time = np.arange(0, 40e-9, 10e-12)
+    time = np.arange(0, stop, 10e-12)
     edge = 50e-12
 
     def step(middle):
@@ -145,6 +145,8 @@ def read_table(path, len_delay=0.925e-9, so_at=36.1e-9, q_fall_at=36.3e-9):
     rbl = np.clip(VDD - 1.35e9 * np.clip(time - 35.52e-9, 0, None), 0, VDD)
     so = VDD * step(so_at)
     q = VDD * (step(26.2e-9) - step(q_fall_at))
+    if q_bounce is not None:
+        q += VDD * (step(q_bounce) - step(q_bounce + 0.2e-9))
     vddp = np.full_like(time, 0.99 * VDD)
     columns = ["time", "v(clk)", "v(iso)", "v(vddp)", "v(rwl15)", "v(rbl15)", "v(so15)", "v(len)", "v(q15)"]
     table = np.column_stack([time, clk, np.zeros_like(time), vddp, rwl, rbl, so, length, q])
@@ -182,6 +184,19 @@ def test_q_stage_from_the_later_of_sense_and_latch(tmp_path):
     figures = model.read_figures(waves, VDD, 0.98 * VDD, TRIP)
     assert figures["t_q_fall_ns"] == pytest.approx(0.2, abs=2e-3)
     assert figures["t_sense_ns"] == pytest.approx(36.3 - 35.92, abs=2e-3)
+
+
+def test_reference_is_clock_to_q_on_the_read_of_zero(tmp_path):
+    read_table(tmp_path / "model_read.dat", stop=42e-9)
+    waves = load(tmp_path / "model_read.dat", transient=True)
+    assert model.reference_access_ns(tmp_path, waves, VDD) == pytest.approx(1.3, abs=2e-3)
+
+
+def test_reference_voided_by_a_second_crossing(tmp_path):
+    read_table(tmp_path / "model_read.dat", stop=42e-9, q_bounce=37e-9)
+    waves = load(tmp_path / "model_read.dat", transient=True)
+    with pytest.raises(DataError, match="crosses 3 times"):
+        model.reference_access_ns(tmp_path, waves, VDD)
 
 
 def test_read_figures_need_q_to_fall(tmp_path):

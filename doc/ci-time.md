@@ -113,3 +113,21 @@ In the CI runs of commits cb6d543 and 4802933 (README, 2026-12-25) the same benc
 
 The budget is still not met: the sum is 43 minutes over 180, every function run is over 20 minutes, and the CI run took 5.9 minutes more than the 30 aimed at. It stays open in signoff/pending, with its three attempts in doc/attempts/ci-budget.md. The whole CI was not run on a 2-core machine; at 223 CPU-minutes its benches alone would take about 111 minutes of the 120-minute stop there.
 
+
+## Levers of the third review
+
+The third review held the whole of `.ci/run` to 190 CPU-minutes of user time, because a later machine may have two cores and CI stops at 120 minutes, and named three levers. Each was measured before it was taken.
+
+Q's load. The benches loaded each Q with a kit flip-flop (sg13g2_dfrbpq_1, 32 transistors) and 10 fF. No figure of a whole-macro bench is Q's capture by a register: the function bench compares Q with the written words at each edge, and the access bench times Q's crossing. Q now drives 10 fF and two sg13g2_inv_1, one for the register's D input and one for its clock input, which in sg13g2_dfrbpq_1 is an inv_1. That is 64 transistors on Q instead of 512, and 4470 in the function deck instead of 4918.
+
+The model bench's reference. The model bench ran the access bench's deck on the whole macro at every corner as the transistor figure, two thirds of its cost. The read block that the model bench already simulates (control, decoder, the farthest row and column of the extracted array with the loads of the rest, sense and Q with the same loads) now gives that figure, taken as the access bench takes tca. At ss it read 2.2131 ns (`signoff sim signoff/smiora.toml model --corner ss`), against 2.2309 ns from the access bench's deck at SS 1.08 V -20 C, 0.8 % apart (doc/model.md). The read block ran 83.5 s and the column block 14.4 s in that run, where the whole-macro reference had taken 115 to 156 s on top of the blocks.
+
+Starting from the initial states. ngspice's `uic` starts the transient from the .ic states and the sources without an operating point, and every node without a state starts at 0 V and charges from the sources within the first nanoseconds, long before the first edge that any figure uses. Measured at ss:
+
+| Bench | Figure, with the operating point | Figure, with uic | Analysis time, with / with uic |
+|---|---|---|---|
+| access, SS 1.08 V -20 C (plain ngspice) | tca 2.230869 ns | 2.230867 ns | 107.3 s / 59.2 s |
+| wake (`signoff sim ... wake --corner ss`, two copies of the project) | 1.27551 cycles; VDDP 0.97801 VDD at ISO | 1.27258 cycles; 0.97809 VDD | 246.0 s / 134.7 s |
+| model, read block (`signoff sim ... model --corner ss`, two copies) | tca 2.2131 ns | 2.2131 ns | 88.6 s / 83.5 s |
+
+The wake figure moved by 0.003 cycles (29 ps) against its limit of 2 cycles, and the others by less than a picosecond, so the access, wake and model benches start from their initial states. Skipping ngspice's first Newton attempt instead (`noopiter`) took the access run to 88.4 s. The function and power benches were left with the operating point: it is about a minute of a run of about half an hour, and their VDDP and wordline figures were not compared. The power-down bench was left too, because its figure is a leakage after 1 us and it belongs to the power-down work. The row-slice decks spend about 12 % of a run in the operating point, and with uic every VDDCELL and bitline would start at 0 V, so they keep it.

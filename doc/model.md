@@ -23,7 +23,7 @@ and a read of 1 leaves the RBL high, so its bit rises once the Q latch opens:
 | v_trip_v | Input of the skewed inverter where SO crosses VDD/2, with VDDP at its level |
 | t_sense_ns | RBL at the trip to SO at 50 % |
 | t_len_ns | CLK to the latch enable LEN at 50 % |
-| t_q_fall_ns, t_q_rise_ns | The later of SO and LEN (a 0), or LEN (a 1), to Q at 50 %, with Q loaded by a kit flip-flop and 10 fF |
+| t_q_fall_ns, t_q_rise_ns | The later of SO and LEN (a 0), or LEN (a 1), to Q at 50 %, with Q loaded by 10 fF and a register's D and clock inputs |
 
 The macro's access time tca is the later of t_q0 and t_q1 over the bits that change, and the access bench reads 0x0000 after 0xFFFF, so tca is t_q0. The clamp at ISO uses t_q_fall. VDDP's ramp after wake-up is not modelled. The wake_vddp_at_iso row holds VDDP at 0.95 VDD or more when ISO falls, and the first read after wake-up is timed with t_decode_wake.
 
@@ -34,7 +34,7 @@ The model bench (`python3 -m smiora.model`, bench model in signoff/smiora.toml) 
 - model_read.sp is the read path. It contains the sequencer, the header, the control, the row decoder, the row assists, the write drivers, the cut, all 16 sense stages and the Q loads of the access bench. It wakes from a discharged VDDP, reads row 15 at R1, row 14 (a 1 on column 15) and row 15 (a 0). It gives the delays and the levels of RWL and VDDP while the RBL falls.
 - model_column.sp is the column. DC sweeps of the RBL give the read current (RWL at its measured level, keeper off) and the keeper current (RWL low, SO low), a sweep of a sense stage's input gives the trip, and a 1 ns ramp of the RBL gives the charge drawn from VDD down to the trip.
 
-The model then runs in Icarus on the access bench's sequence (tb/model_access_tb.sv). The transistor figure is the access bench's own deck, run on the whole macro with the same extracted array. The bench prints access_error_pct, every parameter, the model's tca_model_ns and the transistors' tca_ns. It also prints t_rbl_read_ns, the read block's own discharge from RWL at 90 % to the trip, beside t_rbl_model_ns, the model's equation for it.
+The model then runs in Icarus on the access bench's sequence (tb/model_access_tb.sv). The transistor figure is the read block's own clock-to-Q on its read of 0, taken as the access bench takes tca (one crossing of Q between CLK's rise and fall). It used to be the access bench's deck, run again on the whole macro at every corner. At ss the two agree within 0.8 %: 2.2131 ns on the read block (`signoff sim signoff/smiora.toml model --corner ss`) against 2.2309 ns from the access bench's deck on the whole macro at SS 1.08 V -20 C (plain ngspice, the same loads on Q). The whole-macro run was two thirds of the model bench's cost, so it was dropped (doc/ci-time.md). Both the read block and the access bench start their transient from their initial states without an operating point (uic); on the read block that moved tca by less than 0.1 ps at ss. The bench prints access_error_pct, every parameter, the model's tca_model_ns and the transistors' tca_ns. It also prints t_rbl_read_ns, the read block's own discharge from RWL at 90 % to the trip, beside t_rbl_model_ns, the model's equation for it.
 
 ## Results
 
