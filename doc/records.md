@@ -1,6 +1,6 @@
 # Records outside CI
 
-These runs are too long for CI, or cover a case that CI's benches do not. Each was run once on the design of this landing (header 36 um), with the command beside it; the benches and their rows are in signoff/records/outside_ci.toml.
+These runs are too long for CI, or cover a case that CI's benches do not. Each was run once, with the command beside it; the benches and their rows are in signoff/records/outside_ci.toml. The settled power-down current, the entry current and the late wake-up were run on the design of the second landing (header 36 um) and not again after the write path changed (A2, the row assist, the boost capacitor and Q's load); the write transient with fresh seeds was run on the design of this landing.
 
 ## Settled power-down current
 
@@ -41,3 +41,21 @@ As the wake bench, but SLEEP falls 0.1 ns after a falling edge, the latest relea
 | VDDP over VDD when ISO falls | 0.976 | |
 
 The word read at the first accepting edge was the stored 0xA5C3.
+
+## Write transient with fresh mismatch seeds
+
+`signoff sim signoff/smiora.toml wtran --corner ss --at temp=-20 --seed 4101`, and the same with `--seed 4102` (SS 1.08 V -20 C, 30 samples each, schematic row slice). The seeds are the project's own choice and differ from the ones signoff draws in CI. The CI figures beside them are those of the signoff run in the README, at the same corner and temperature.
+
+| Figure | Seed 4101 | Seed 4102 | CI's samples | Limit |
+|---|---|---|---|---|
+| Smallest Q - QB on the written side at WWL's fall, over VDD | 0.917 | 0.946 | 0.946 | at least 0.3 |
+| Mean of each cell's figure over cells and samples, over VDD | 0.953 | 0.953 | 0.953 | |
+| Bits written and read back, fewest in a sample | 48 | 48 | 48 | 48 |
+| Write of 1 before WWL falls, least | 0.976 ns | 1.068 ns | 1.149 ns | at least 0 |
+| Write of 0 before WWL falls, least | 0.518 ns | 0.525 ns | 0.525 ns | at least 0 |
+| WWL down before the falling edge, least | 1.055 ns | 1.038 ns | 1.039 ns | at least 1 ns |
+| VDDCELL back at 0.9 VDD before WWL falls, least | 0.324 ns | 0.338 ns | 0.337 ns | at least 0.2 ns |
+| Storage node below ground, most | 0.224 V | 0.226 V | 0.218 V | at most 0.3 V |
+| Storage node above its well, most | 0.283 V | 0.275 V | 0.275 V | at most 0.3 V |
+
+Before the row assist's sink went from 6 um to 9 um, seed 4101 lost one write of 1: in sample 41010014 cell 0 was 0.07 V on its written side when WWL fell and read back 0, 47 of 48 bits (doc/failures/write-one-weak-droop.md). Seed 4102 wrote every bit with either sink.
