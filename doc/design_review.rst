@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan followed. Each finding below has the fix that the design carries, or the reason there is none, and the test or run that covers it with its result. "signoff run" is the CI run of ``signoff run signoff/smiora.toml`` on a clean clone of commit 4802933 (2026-12-25), the run of the README's results, whose figures for the benches of the earlier runs (commits 76e5662 and cb6d543) are the same; "signoff sim" is a single bench at one corner, run while designing. Every figure is from the schematic, except those of benches that hold the drawn array (access, ratio and the whole-macro benches), which simulate its extraction.
+The plan was reviewed before any design work, and a second review of the plan followed. Each finding below has the fix that the design carries, or the reason there is none, and the test or run that covers it with its result. "signoff run" is the CI run of ``signoff run signoff/smiora.toml`` on a clean clone of commit 4802933 (2026-12-25) for the first two reviews, whose figures for the benches of the earlier runs (commits 76e5662 and cb6d543) are the same, and that of commit bf6d1be, the run of the README's results, for the third; "signoff sim" is a single bench at one corner, run while designing. Every figure is from the schematic, except those of benches that hold the drawn array (access, ratio and the whole-macro benches), which simulate its extraction.
 
 First review
 ------------
@@ -148,3 +148,50 @@ The write path and the CI budget were revised after the first landing and review
      - medium
      - The cost of a cycle was measured (doc/ci-time.md), the wake-up write rides on the function bench, CLK is a pulse source, every macro bench ends one cycle after its last access, and the hazards ride on the function bench at every corner, so the hazards bench went. The function and power benches run with looser truncation, and the power bench measures 8 cycles instead of 20.
      - signoff run: 222.8 CPU-minutes summed over every bench (limit 180), of which the model bench and its planted fault take 19.9, and the longest run 29.2 minutes (function at ss, limit 20) (README); the run of commit cb6d543 took 215.3, that of commit 76e5662 194.0 and the one before it 292.9, part of that difference being the machine's load. trtol = 20, abstol = 1e-10 and vntol = 1e-4 are kept for the function and power benches, whose figures agree with the default run at ss and which they make 18 % and 15 % cheaper; the access and wake benches keep the defaults, because trtol = 20 moved the access time by up to 45 ps (doc/ci-time.md). Not met after three attempts (doc/attempts/ci-budget.md): a function run costs its 4918 transistors times its Newton iterations, and no checked lever halves either. Listed in signoff/pending.
+
+Third review: the second landing
+--------------------------------
+
+The second landing was reviewed again: the write transient with mismatch seeds other than the project's, blocks at crossings of the specification's ranges that the crossings record had not covered, the power-down current split by consumer, and a review of the plan's new sections (D1 to D6, P1 to P5). "wtran", "wstress", "wwake" and "wm" are the benches of those names in signoff/smiora.toml, and "signoff run" is the CI run named in the README. D4 (the input hold and READY), D6, P2 and P4 (the power-down current) and P5 (the VDDC pin of the drawn macro) are not covered here: they belong to the work on the interface timing, the power-down current and the drawn macro, and no run was made for them.
+
+The restore moved under the wordline. R3's fix had the restore follow WWL down, so a cell's write of 0 was decided once WWL was already off, by the restore alone (D1). The row assist now restores VDDCELL while WWL is still up: WAS falls five delay cells after WWL rises and WWL three cells after that, so every cell written 1 is past its trip before the restore, and L2 lifts QB of every cell written 0 while A2 still holds its Q low. The restore rows keep R3's intent with the sign turned: VDDCELL back at 0.9 VDD at least 0.2 ns before WWL falls (wtran_restore_lead), and WWL down at least 1 ns before the falling edge (wtran_wwl_lead).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D1
+     - At SS -20 C the write of 0 is decided by the restore, not by the wordline, and mismatch sends some cells back to 1.
+     - high
+     - The restore under the wordline above. WAS leads WWL by four sd1 delay cells, so QB of a cell holding 1 follows the droop down before A2 lifts Q; A2 is 0.8 um; the row assist's lift diode is 6 um at 0.13 um and its sink 9 um at 0.5 um, so the droop is fast and held near 0.41 V (doc/failures/write-zero-decided-by-restore.md, write-one-qb-stranded.md, write-one-weak-droop.md).
+     - wtran at SS 1.08 V -20 C and 100 C and SF 1.08 V -20 C, 30 samples each, writing from row 0 holding 0xFFFE: 0x0001, 0xFFFE and 0xFFFF, so most of the row flips one way and then the other while cell 0 goes the opposite way, with Q - QB of all 16 cells at WWL's fall and every cell's flip time. signoff run: every cell on its written side by 0.926 VDD or more (SS 100 C), 0.946 (SS -20 C) and 0.949 (SF), limit 0.3; each cell's figure has a mean of 0.953, 0.938 and 0.954 VDD and a sigma over the samples of 0.002; 48 of 48 bits; every write of 1 at least 0.873 ns and every write of 0 at least 0.525 ns before WWL falls; no storage node more than 0.218 V below ground or 0.290 V above its well (limit 0.3 V, the latter at SS 100 C). With fresh seeds 4101 and 4102 (30 samples each at SS -20 C, doc/records.md) the 6 um sink lost one write of 1 in 30; with the 9 um sink both seeds wrote every bit, on the written side by 0.917 and 0.946 VDD.
+   * - D2
+     - The boosted wordline passes 1.6 V at 1.32 V and -20 C.
+     - high
+     - The kick is bounded by the boost capacitor's ratio to the rail's load: 7.6 um square, about 87 fF, with the selected WWL and its 14.5 fF of wire on the rail, so the kick is about 0.2 VDDP wherever the PMOS thresholds are. The clamp is gone (doc/failures/boost-clamp-cold.md, doc/attempts/boost-bound.md, seven attempts).
+     - wstress at every corner at 1.08 V and 1.32 V and at -20 C and 100 C, writing 0xFFFE over 0x0001, the word that kicks the rail highest. signoff run: highest gate voltage 1.584 V at SS 1.32 V -20 C (limit 1.6 V), largest forward bias 0.363 V at FS 1.32 V 100 C (limit 0.4 V). FF 1.32 V 100 C with worst-case capacitors in the crossings record: 1.532 V, where the clamp had read 1.604 V (doc/crossings.md). wtran, wm and function keep their limits (D1, D3, and the function row in the README).
+   * - D3
+     - The write margin is overstated by about 40 to 55 mV, because the plateau ended where WWL first dropped below 90 % of its peak.
+     - medium
+     - smiora.writetrip ends the window 0.1 ns before the write enable falls through half its level, and opens it where WWL first reaches 99 % of its peak, so the delivered level is the lowest WWL while the wordline is up. Opening at the peak itself refused the SS crossings, where the plateau creeps up until the enable falls (doc/failures/wm-window-creeping-plateau.md).
+     - Tests with known answers: a plateau that droops to 85 % of its peak, a short overshoot before the plateau, each in both orders of the write-0 and write-1 margins, and a plateau that creeps up to its peak; the earlier tests stay. wm at SF -20 C, 100 samples, signoff run: mean 594.7 mV, sigma 29.1 mV, mean minus 6 sigma 419.9 mV (limit 50 mV), delivered WWL 1.282 to 1.298 V. The larger margin against the second landing's 422.4 mV mean is A2 at 0.8 um, and the old window's figures are not comparable.
+   * - D5
+     - The first access after wake-up starts about 0.37 ns later, so a write there ends closer to the falling edge.
+     - low
+     - None needed: the write chain leaves the margin at SS 100 C.
+     - wwake: the row slice releases ISO as at wake-up and writes at the first edge, at SS 1.08 V -20 C and 100 C. signoff run: WWL down 1.116 ns (-20 C) and 1.170 ns (100 C) before the falling edge (limit 1 ns), every cell on its written side by 0.941 VDD or more (limit 0.3).
+   * - P1
+     - The CPU budget is not reached by the levers the plan names.
+     - high
+     - Q loaded by 10 fF and two sg13g2_inv_1 instead of a kit flip-flop, the model bench's reference taken on its read block instead of the whole macro, and the access, wake and model benches started from their initial states without an operating point (doc/ci-time.md). The new rows run on the row slice.
+     - The CPU table of the README and `/usr/bin/time -v` around the clean-clone `.ci/run`. signoff run: 325.4 CPU-minutes of user time for the whole run (limit 190), 294.8 in sum over the benches (limit 180), the function run at ss 42.1 minutes (limit 20). The levers saved 15.2 CPU-minutes on the model, access and wake benches, the write rows added 21.7 over the write benches before, and the function and power-down benches took 60.5 more on the new design for reasons not yet found. Not met after four attempts (doc/attempts/ci-budget.md); listed in signoff/pending.
+   * - P3
+     - A boost that scales with the supply goes over 1.6 V, and one that shrinks needs a reference.
+     - high
+     - A fixed kick fraction of about 0.2 VDDP, bounded by the capacitor ratio, and the write of 1 closed by A2 at 0.8 um and a deeper, earlier droop rather than more kick.
+     - wstress and wtran as in D1 and D2. signoff run: WWL peaks at 1.280 to 1.315 V at SS and SF 1.08 V -20 C, and every write completes under it; 1.584 V at most over the whole range.

@@ -23,7 +23,7 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
     |   |   +--> | sm_array: 16 x 16 9T  |
     |   WAS      | cells, precharge and  |  VDD
     |   |        | keeper                |
-    | sm_rowassist (16), droop on WAS or WWL -> VDDCELL[15:0]
+    | sm_rowassist (16), droop while WAS -> VDDCELL[15:0]
     |            +-----+-----------------+
     +-- RWL, WWL       | RBL[15:0]
                  +-----v-----------------+
@@ -35,19 +35,19 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
 
 ## Results
 
-The figures are from one run of `.ci/run` on a clean clone of commit 4802933 (2026-12-25), that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF PASS for both. The run before it, of commit cb6d543, gave the same figures and verdicts; 4802933 added the datasheet and the results of that run, and tidied an import of the model bench. The commit after 4802933 changes only the docs and the reasons in signoff/pending, and the whole CI was not run again for it. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro. The datasheet (doc/datasheet.md) gives the same figures by function, with the model's figures at every corner.
+The figures are from one run of `.ci/run` on a clean clone of commit bf6d1be (2026-12-25) with an empty HOME, that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF PASS for both. The commits after bf6d1be change only the docs, the plots and the reasons in signoff/pending, and the whole CI was not run again for them. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro. The datasheet (doc/datasheet.md) gives the same figures by function, with the model's figures at every corner.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Function: unique rows, their inverse, power-down, wake-up | at least 768 bits | 768 at every corner | every corner | extracted |
-| Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | 2.215 ns at -20 C, 2.116 ns at 100 C | ss | extracted |
+| Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | 2.231 ns at -20 C, 2.133 ns at 100 C | ss | extracted |
 | Read noise margin, mean minus 6 sigma | at least 80 mV | 257.4 mV (mean 368.4, sigma 18.5, 100 samples) | fs | schematic |
-| Write margin, mean minus 6 sigma | at least 50 mV | 237.4 mV (mean 422.4, sigma 30.8, 100 samples) | sf | schematic |
+| Write margin, mean minus 6 sigma | at least 50 mV | 419.9 mV (mean 594.7, sigma 29.1, 100 samples; WWL taken from where it reaches 99 % of its peak to the write enable's fall) | sf | schematic |
 | Read current over 15 idle cells' leakage | at least 100 | 18440 | ff | extracted |
-| Power-down current | at most 1000 nA (stretch 400 nA) | 909.6 nA (stretch not met) | ff | extracted |
-| Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.269 cycles | ss | extracted |
-| Active power, alternating reads and writes | at most 500 uW | 269.1 uW (8 measured cycles) | tt | extracted |
-| Model read access against the transistors | at most 10 % | 1.4 to 3.7 % over the five corners (highest at ss, 2.133 ns against 2.215 ns) | every corner | model against extracted |
+| Power-down current | at most 1000 nA (stretch 400 nA) | 961.4 nA (stretch not met) | ff | extracted |
+| Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.273 cycles | ss | extracted |
+| Active power, alternating reads and writes | at most 500 uW | 256.7 uW (8 measured cycles) | tt | extracted |
+| Model read access against the transistors | at most 10 % | 0.8 to 3.5 % over the five corners (highest at ss, 2.136 ns against 2.213 ns on the read block) | every corner | model against extracted |
 | Sequencer testbench and reset test, RTL and gates | 0 failures | 0 | | Icarus |
 | Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.154 ns (setup, slow), 0.130 ns (hold, fast) | | flow |
 | Sequencer routing and antenna violations | 0 | 0 | | flow |
@@ -56,48 +56,58 @@ The project's own rows in the same run:
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Write of 1 before WWL falls, 30 samples | at least 0 ns to spare | 0.851 ns (ss, -20 C and 100 C), 0.837 ns (sf) | ss, sf | schematic row slice |
-| Write of 0 before WWL falls, 30 samples | at least 0 ns to spare | 0.985 ns (ss), 1.343 ns (sf) | ss, sf | schematic row slice |
-| WWL down before the falling edge | at least 1 ns | 1.301 ns | ss | schematic row slice |
-| Highest gate voltage of the boosted path | at most 1.6 V | 1.532 V | ff | schematic row slice |
-| Largest p+ to n-well forward bias | at most 0.4 V | 0.278 V | ff | schematic row slice |
-| Unselected wordline peak, over VDD | at most 0.1 | 0.026 to 0.062 VDD over the five corners (highest at fs) | every corner | extracted |
-| Lowest precharged RBL reading 1, over VDD | at least 0.9 | 0.9993 | every corner | extracted |
+| Smallest Q - QB on the written side as WWL falls, 16 cells, three words, 30 samples, over VDD | at least 0.3 | 0.926 (ss 100 C), 0.946 (ss -20 C), 0.949 (sf) | ss, sf | schematic row slice |
+| The same per cell: mean over cells and samples; sigma of the samples' means (printed, no limit) | | 0.953 and 0.002 (ss -20 C), 0.938 and 0.002 (ss 100 C), 0.954 and 0.002 (sf) | ss, sf | schematic row slice |
+| Write of 1 before WWL falls, 30 samples | at least 0 ns to spare | 1.149 ns (ss), 0.873 ns (sf) | ss, sf | schematic row slice |
+| Write of 0 before WWL falls, 30 samples | at least 0 ns to spare | 0.525 ns (ss), 0.563 ns (sf) | ss, sf | schematic row slice |
+| Bits written and read back, every sample | 48 | 48 | ss, sf | schematic row slice |
+| WWL down before the falling edge | at least 1 ns | 1.039 ns | ss | schematic row slice |
+| VDDCELL back at 0.9 VDD before WWL falls | at least 0.2 ns | 0.328 ns (ss), 0.285 ns (sf) | ss, sf | schematic row slice |
+| VDDCELL's restore over before the next rising edge | at least 0 ns | 6.602 ns | ss | schematic row slice |
+| Storage node below ground; above its n-well | at most 0.3 V each | 0.218 V and 0.290 V (ss, the latter at 100 C); 0.205 V and 0.230 V (sf) | ss, sf | schematic row slice |
+| Highest gate voltage of the boosted path | at most 1.6 V | 1.584 V (ss 1.32 V -20 C) | every corner, 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
+| Largest p+ to n-well forward bias | at most 0.4 V | 0.363 V (fs 1.32 V 100 C) | every corner, 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
+| First write after wake-up: WWL down before the falling edge; Q - QB on the written side | at least 1 ns; at least 0.3 VDD | 1.116 ns (-20 C), 1.170 ns (100 C); 0.941 VDD | ss | schematic row slice with the sequencer |
+| Unselected wordline peak, over VDD | at most 0.1 | 0.027 to 0.059 VDD over the five corners (highest at ff) | every corner | extracted |
+| Lowest precharged RBL reading 1, over VDD | at least 0.9 | 0.9990 | every corner | extracted |
 | Stray Q crossings, wordlines missing | 0 | 0 and 0 at every corner | every corner | extracted |
 | Q pulses through half the supply inside a read (printed, no row; listed in signoff/pending) | | 1 (tt, ff, fs), 2 (ss, sf) | every corner | extracted |
-| RBL capacitance down to the sense trip; read current over the same swing | at most 25 fF; at least 19 uA | 23.9 fF; 24.5 uA | ss | model fit, extracted column |
-| Lowest VDDP under a write wordline, over VDD | at least 0.95 | 0.958 to 0.970 VDD over the five corners (lowest at fs) | every corner | extracted |
-| The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | 0.962 to 0.977 VDD over the five corners (lowest at ff); 16 bits at every corner | every corner | extracted |
-| VDDP over VDD when ISO falls at wake-up | at least 0.95 | 0.976 | ss | extracted |
+| RBL capacitance down to the sense trip; read current over the same swing | at most 25 fF; at least 19 uA | 24.0 fF; 24.4 uA | ss | model fit, extracted column |
+| Lowest VDDP under a write wordline, over VDD | at least 0.95 | 0.960 to 0.982 VDD over the five corners (lowest at ff), at the first write after wake-up at every corner | every corner | extracted |
+| The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | 0.960 to 0.982 VDD over the five corners (lowest at ff); 16 bits at every corner | every corner | extracted |
+| VDDP over VDD when ISO falls at wake-up | at least 0.95 | 0.978 | ss | extracted |
 | The drawn array: KLayout DRC, netgen LVS, our count of LU.b and wide-metal spacing | 0 errors, match, 0 | 0, match (2400 devices), 0 | | layout |
 
-Records outside CI, each with its command: the settled power-down current and the current during power-down entry, and the wake-up with SLEEP falling just after a falling edge (doc/records.md); every block's shortest bench at the crossings of the specification's ranges (doc/crossings.md), where every block works and meets its rows; the highest gate voltage of the boosted path at FF 1.32 V 100 C with worst-case capacitors is 1.562 V with the 8 um clamp switch (it was 1.604 V with the 4 um switch, doc/failures/boost-stress-worst-caps.md).
+Records outside CI, each with its command: the settled power-down current and the current during power-down entry, the wake-up with SLEEP falling just after a falling edge, and the write transient with two fresh mismatch seeds of our own at SS -20 C, which wrote every bit of 60 samples with every cell on its written side by 0.917 VDD or more (doc/records.md); every block's shortest bench at the crossings of the specification's ranges, the 1.32 V cold points included (doc/crossings.md), where every block works and meets the specification. There the highest gate voltage of the boosted path is 1.584 V at SS 1.32 V -20 C and 1.532 V at FF 1.32 V 100 C with worst-case capacitors. Two figures of the project's own write rows are not met at fast or 1.32 V crossings and are listed in signoff/pending: the restore's lead before WWL falls (0.100 ns at FF 1.32 V 100 C against 0.2 ns) and a storage node's rise above its well during the droop (0.344 V there against 0.3 V, under the 0.4 V of the well's own row).
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
 ### CPU time of the benches
 
-From ngspice's rusage ("Total analysis time") in the same CI run, summed over each bench's corners, temperatures and samples. The budget is at most 180 CPU-minutes in sum and 20 minutes for any one run (doc/ci-time.md).
+From ngspice's rusage ("Total analysis time") in the same CI run, summed over each bench's corners, temperatures and samples. The budget is at most 180 CPU-minutes in sum and 20 minutes for any one run, and the whole of `.ci/run` at most 190 CPU-minutes of user time (doc/ci-time.md).
 
 | Bench | Runs | CPU minutes, summed | Longest run (minutes) |
 |---|---|---|---|
-| function (every corner) | 5 | 140.4 | 29.2 (ss) |
-| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 38.1 | 0.5 |
-| model (every corner: read and column blocks, and the access deck as reference) | 5 | 16.5 | 3.5 (ss; 2.5 its longest ngspice run) |
-| power (tt) | 1 | 5.6 | 5.6 |
-| wm (sf, 100 samples) | 100 | 5.8 | 0.1 |
-| access (ss, -20 C and 100 C) | 2 | 4.7 | 2.4 |
-| pdcur (ff) | 1 | 4.5 | 4.5 |
-| model again at ss for its planted fault | 1 | 3.5 | 3.5 |
-| wake (ss) | 1 | 2.4 | 2.4 |
-| wstress (ff), and again for its planted fault | 2 | 0.8 | 0.4 |
-| rnm (fs, 100 samples) | 100 | 0.4 | 0.01 |
-| ratio (ff), in smiora and in sm_array | 2 | 0.3 | 0.16 |
-| Sum | | 222.8 | |
+| function (every corner) | 5 | 190.1 | 42.1 (ss) |
+| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 54.3 | 0.7 |
+| pdcur (ff) | 1 | 15.3 | 15.3 |
+| wm (sf, 100 samples) | 100 | 8.1 | 0.1 |
+| power (tt) | 1 | 6.9 | 6.9 |
+| model (every corner: read and column blocks) | 5 | 5.4 | 1.4 (tt; 1.2 its longest ngspice run) |
+| wstress (every corner at 1.08 V and 1.32 V, -20 C and 100 C) | 20 | 5.1 | 0.3 |
+| access (ss, -20 C and 100 C) | 2 | 4.1 | 2.1 |
+| wwake (ss, -20 C and 100 C), and again for its planted fault | 4 | 2.3 | 0.6 |
+| wake (ss) | 1 | 1.5 | 1.5 |
+| model again at ss for its planted fault | 1 | 0.9 | 0.9 |
+| rnm (fs, 100 samples) | 100 | 0.5 | 0.01 |
+| ratio (ff), in smiora and in sm_array | 2 | 0.3 | 0.2 |
+| Sum | | 294.8 | |
 
-The sequencer's benches run no ngspice. seqflow's own run of the flow took 57 CPU-seconds (doc/seqflow.md), and seqbench runs in seconds.
+The sequencer's benches run no ngspice, and seqbench runs in seconds.
 
-Not met: the sum is 222.8 minutes against 180, every function run is over 20 minutes, and the whole of `.ci/run` took 2152 s (35.9 minutes) on 8 cores, over the 30 minutes aimed at (listed in signoff/pending, with three attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). The run of commit cb6d543 took 215.3 CPU-minutes and 34.9 minutes with the same decks, so a few percent is the machine's load, and the run of commit 76e5662, before the model bench, 194.0 CPU-minutes and 29.5 minutes. The model bench and its planted fault add 19.9 CPU-minutes. In this run signoff's benches took 1865 s and the three planted faults 232 s after them.
+The whole of `.ci/run`, measured with `/usr/bin/time -v` around it: 19524.8 s of user time (325.4 CPU-minutes) and 70.6 s of system time, 44:48 on 8 cores (729 % of a CPU). signoff's benches took 2550 s of that and the three planted faults 66 s. For the first 12 minutes three plot runs of `make plots` shared the machine with it.
+
+Not met: the sum is 294.8 minutes against 180, the function run at ss took 42.1 minutes against 20, and the whole run 325.4 CPU-minutes against 190, so on a 2-core machine it would take about 163 minutes, past CI's 120-minute stop (listed in signoff/pending, with four attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). Against the CI run of commit 4802933 (222.8 CPU-minutes in sum, 227.3 of user time for the whole run when held to two cores), the write benches (wtran, wstress and wwake, with the row's wiring and the new rows) take 60.6 CPU-minutes against 38.9, the model bench and its fault take 6.3 against 20.0, and the function and power-down benches took 49.7 and 10.8 minutes more on the design of this landing (A2 at 0.8 um in the redrawn array, the write chain and the restore under the wordline) in spite of the lighter Q loads. Why they grew was not found; doc/ci-time.md has what was measured.
 
 ## Ports
 
@@ -120,7 +130,7 @@ Not met: the sum is 222.8 minutes against 180, every function run is over 20 min
 
 An access takes one cycle. While CLK is low the input latches are open, the address predecodes and every RBL is precharged. A read raises RWL at the rising edge, a cell holding 0 discharges its RBL through E2 to E4, and the skewed inverter in sm_sense trips at about half the supply (0.49 VDD at SS 1.08 V -20 C to 0.60 VDD at FF 1.32 V 100 C in the model bench's column block, doc/model.md). The Q latch opens once RWL is up and closes at the falling edge, before the precharge returns. The keeper on each RBL is driven by the sense output, so a column reading 1 stays at VDD.
 
-A write is one self-timed pulse that starts at the rising edge. WAS of the written row rises first and its row assist droops VDDCELL to a level that a PMOS diode from VDD and an NMOS diode to ground hold between them, about 0.55 V at SS 1.08 V -20 C and 0.75 V at FF 1.32 V 100 C. One delay cell later WWL rises, and sm_wwlboost lifts it above VDDP by kicking the rail of the WWL drivers through a MIM capacitor (about 1.55 V at SS -20 C). L1 and L2 sit in the row's own n-well on VDDCELL, so QB follows the supply down while Q is still low, and A2 then forces Q against a latch that is running from a little over half a volt. The write is decided in that held state. WWL falls five delay cells after the start, at least 1 ns before the falling edge at SS 1.08 V 100 C, and WAS one delay cell later, so VDDCELL returns only after WWL is down. A clamp of three PMOS diodes keeps the boosted rail under 1.6 V at fast and hot corners, where the lv devices' limits bind. The input latches reopen only after every wordline of the access is down, so WBL and the predecoders never move under a wordline.
+A write is one self-timed pulse that starts at the rising edge and is timed by a chain of twelve sg13g2_dlygate4sd1 delay cells. WAS of the written row rises first, and its row assist droops VDDCELL to a level that a PMOS diode from VDD and an NMOS diode to ground hold between them, about 0.41 V at SS 1.08 V -20 C. L1 and L2 sit in the row's own n-well on VDDCELL, so QB of a cell holding 1 follows the supply down before anything else moves. Four delay cells later WWL rises, and sm_wwlboost lifts it above VDDP by kicking the rail of the WWL drivers through a MIM capacitor. The capacitor's ratio to the rail's load bounds the kick at about 0.2 VDDP, so WWL reaches about 1.3 V at SS and SF 1.08 V -20 C and no lv device sees more than 1.6 V anywhere in the specification's ranges, with no clamp. A2 then forces Q against a latch running from under half a volt. Five delay cells after WWL rises, WAS falls and the row assist restores VDDCELL while WWL is still up, so L2 lifts QB of every cell written 0 while A2 still holds its Q low; WWL falls three delay cells later, at least 1 ns before the falling edge at SS 1.08 V, with every cell of the row on its written side. The input latches reopen only after every wordline of the access is down, so WBL and the predecoders never move under a wordline.
 
 Power-down follows the sequencer's handshake. The edge that samples SLEEP high drops READY, ISO rises half a cycle after the next edge and clamps the wordlines, the assist selects and Q, and the edge after that switches the header off and raises ASLEEP. Wake-up is sampled on a falling edge, which releases the header and raises READY. ISO falls at the next rising edge, which also accepts the first access.
 
@@ -139,7 +149,7 @@ make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The sequencer's testbench runs with `make seqbench`. The records outside CI run with `make pdcur-settled`, `make wake-late` and `make model-record` (doc/model-record.md), and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`. The datasheet's plots in doc/plots are made with `make plots`, which runs their benches into build/plots and draws each PNG (`make plot-wm` and the like make one).
 
-The whole of `.ci/run` took 2152 s (35.9 minutes) on 8 cores in the CI run under Results, over the 30 minutes aimed at; each bench's CPU time is under Results.
+The whole of `.ci/run` took 44:48 on 8 cores in the CI run under Results, over the 30 minutes aimed at, and 325.4 CPU-minutes of user time; each bench's CPU time is under Results.
 
 ## Files
 

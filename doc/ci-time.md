@@ -131,3 +131,9 @@ Starting from the initial states. ngspice's `uic` starts the transient from the 
 | model, read block (`signoff sim ... model --corner ss`, two copies) | tca 2.2131 ns | 2.2131 ns | 88.6 s / 83.5 s |
 
 The wake figure moved by 0.003 cycles (29 ps) against its limit of 2 cycles, and the others by less than a picosecond, so the access, wake and model benches start from their initial states. Skipping ngspice's first Newton attempt instead (`noopiter`) took the access run to 88.4 s. The function and power benches were left with the operating point: it is about a minute of a run of about half an hour, and their VDDP and wordline figures were not compared. The power-down bench was left too, because its figure is a leakage after 1 us and it belongs to the power-down work. The row-slice decks spend about 12 % of a run in the operating point, and with uic every VDDCELL and bitline would start at 0 V, so they keep it.
+
+## The budget at the third landing
+
+In the CI run of commit bf6d1be (README, 2026-12-25) the benches took 294.8 CPU-minutes in sum and the whole of `.ci/run` 325.4 CPU-minutes of user time, measured with `/usr/bin/time -v` on a clean clone with an empty HOME; it took 44:48 on 8 cores, the first 12 minutes beside three runs of `make plots`. The levers above took the model bench from 16.5 to 5.4 CPU-minutes and its planted fault from 3.5 to 0.9, and the access and wake benches from 7.1 to 5.6. The write benches grew from 38.9 to 60.6 CPU-minutes: wtran's slice carries the drawn array's wiring and measures every cell (0.6 CPU-minutes a run against 0.4), wstress runs at 20 points instead of one, and wwake is new.
+
+The function bench took 190.1 CPU-minutes against 140.4 in the run of commit 4802933, and 42.1 minutes at ss against 29.2. At ss it took 53213 transient iterations against about 48000 before, so the design of this landing (the write chain of twelve delay cells and the restore under the wordline, with A2 at 0.8 um in the redrawn array) costs about 10 % more iterations, and each iteration took 43.8 ms against about 36 ms, although the deck has 448 transistors fewer. The power-down bench took 15.3 CPU-minutes against 4.5, almost all of it in the operating point (885 s for 305 iterations). Run side by side on the idle machine, the power-down deck of commit 8cf8181, before Q's load changed, and that of this landing took 760.6 s and 664.7 s of analysis time, and read 961.05 nA and 961.39 nA. So the power-down bench's cost, and its current's rise from the 909.6 nA of commit 4802933, came with the changes between commit 4802933 and commit 8cf8181 (A2 at 0.8 um, the write path without the clamp and the redrawn array), not with Q's load. Why an iteration costs more on that design was not found.

@@ -23,7 +23,7 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
     |   |   +--> | sm_array: 16 x 16 9T  |
     |   WAS      | cells, precharge and  |  VDD
     |   |        | keeper                |
-    | sm_rowassist (16), droop on WAS or WWL -> VDDCELL[15:0]
+    | sm_rowassist (16), droop while WAS -> VDDCELL[15:0]
     |            +-----+-----------------+
     +-- RWL, WWL       | RBL[15:0]
                  +-----v-----------------+
@@ -44,7 +44,7 @@ Every figure below names its source and its run.
 | model | The real-number SystemVerilog model rtl/smiora_model.sv, fitted to block simulations of the same corner (doc/model.md) |
 | flow | The sequencer routed by the stock OpenROAD flow, timed with the kit's Liberty (doc/seqflow.md) |
 
-"The CI run" is `.ci/run` on a clean clone of commit 4802933 (2026-12-25), whose `signoff run signoff/smiora.toml` made the figures. The run of commit cb6d543 gave the same figures. The corners are those of the specification:
+"The CI run" is `.ci/run` on a clean clone of commit bf6d1be (2026-12-25), whose `signoff run signoff/smiora.toml` made the figures. The corners are those of the specification:
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -86,17 +86,17 @@ From the model bench in the CI run, one run at each corner:
 
 | Figure | tt | ss | ff | fs | sf | Source |
 |---|---|---|---|---|---|---|
-| Clock to Q, read of 0 after a read of 1, farthest row and column (ns) | 1.239 | 2.133 | 0.863 | 1.590 | 1.689 | model |
-| The same on the transistors (ns) | 1.270 | 2.215 | 0.884 | 1.612 | 1.754 | extracted, in the model bench |
-| Model against the transistors | 2.4 % | 3.7 % | 2.3 % | 1.4 % | 3.7 % | limit 10 % |
-| Clock to RWL at 90 % (ns) | 0.565 | 0.901 | 0.405 | 0.739 | 0.708 | model fit |
-| Clock to the Q latch opening (ns) | 0.778 | 1.122 | 0.625 | 1.027 | 0.952 | model fit |
+| Clock to Q, read of 0 after a read of 1, farthest row and column (ns) | 1.247 | 2.136 | 0.874 | 1.605 | 1.707 | model |
+| The same on the transistors (ns) | 1.273 | 2.213 | 0.886 | 1.618 | 1.750 | extracted, the model bench's read block |
+| Model against the transistors | 2.0 % | 3.5 % | 1.3 % | 0.8 % | 2.5 % | limit 10 % |
+| Clock to RWL at 90 % (ns) | 0.562 | 0.889 | 0.409 | 0.743 | 0.719 | model fit |
+| Clock to the Q latch opening (ns) | 0.786 | 1.132 | 0.625 | 1.032 | 0.944 | model fit |
 
-The specification's access row is the access bench at SS 1.08 V on the extracted array: 2.215 ns at -20 C and 2.116 ns at 100 C in the CI run, against 4 ns (stretch 2.5 ns). Across temperature at SS it moves little (extracted, `make plot-access` at commit 16c3808, doc/plots/README.md):
+The specification's access row is the access bench at SS 1.08 V on the extracted array: 2.231 ns at -20 C and 2.133 ns at 100 C in the CI run, against 4 ns (stretch 2.5 ns). Across temperature at SS it moves little (extracted, `make plot-access` on the design of commit bf6d1be, doc/plots/README.md):
 
 ![Read access against temperature at SS 1.08 V](plots/access_temperature_ss.png)
 
-A write of row 5 and two reads at TT, from the record deck waves (extracted, `make plot-waves` at commit 16c3808, doc/plots/README.md):
+A write of row 5 and two reads at TT, from the record deck waves (extracted, `make plot-waves` on the design of commit bf6d1be, doc/plots/README.md):
 
 ![Write and read waveforms at TT](plots/waves_tt.png)
 
@@ -121,13 +121,13 @@ From the CI run, except the two records:
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
-| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | 1.269 cycles | at most 2 | ss | extracted |
-| The same with SLEEP falling just after a falling edge | 1.788 cycles | | ss | extracted, record outside CI (doc/records.md) |
-| VDDP over VDD when ISO falls | 0.976 | | ss | extracted |
-| Power-down current, array, header and gated periphery | 909.6 nA | at most 1000 (stretch 400) | ff | extracted |
-| The same after 40 us, larger pattern | 909.8 nA | | ff | extracted, record outside CI (doc/records.md) |
+| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | 1.273 cycles | at most 2 | ss | extracted |
+| The same with SLEEP falling just after a falling edge | 1.788 cycles | | ss | extracted, record outside CI on the design of the second landing (doc/records.md) |
+| VDDP over VDD when ISO falls | 0.978 | at least 0.95 (project row) | ss | extracted |
+| Power-down current, array, header and gated periphery | 961.4 nA | at most 1000 (stretch 400) | ff | extracted |
+| The same after 40 us, larger pattern, on the design of the second landing | 909.8 nA (909.6 nA in that landing's 1 us bench) | | ff | extracted, record outside CI (doc/records.md) |
 
-The wake-up from a discharged VDDP at SS (extracted, `make plot-wake` at commit 16c3808):
+The wake-up from a discharged VDDP at SS (extracted, `make plot-wake` on the design of commit bf6d1be):
 
 ![Wake-up from a discharged VDDP at SS](plots/wake_ss.png)
 
@@ -135,20 +135,21 @@ The wake-up from a discharged VDDP at SS (extracted, `make plot-wake` at commit 
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
-| Read access, clock to Q | 2.215 ns at -20 C, 2.116 ns at 100 C | at most 4 ns (stretch 2.5 ns) | ss | extracted |
+| Read access, clock to Q | 2.231 ns at -20 C, 2.133 ns at 100 C | at most 4 ns (stretch 2.5 ns) | ss | extracted |
 | Read noise margin, mean minus 6 sigma, 100 samples | 257.4 mV (mean 368.4 mV, sigma 18.5 mV) | at least 80 mV | fs | schematic |
-| Write margin, mean minus 6 sigma, 100 samples | 237.4 mV (mean 422.4 mV, sigma 30.8 mV) | at least 50 mV | sf | schematic |
+| Write margin, mean minus 6 sigma, 100 samples | 419.9 mV (mean 594.7 mV, sigma 29.1 mV) | at least 50 mV | sf | schematic |
 | Read current over the leakage of 15 idle cells on one RBL | 18440 | at least 100 | ff | extracted |
-| Power-down current | 909.6 nA | at most 1000 nA (stretch 400 nA) | ff | extracted |
-| Wake-up | 1.269 cycles | at most 2 cycles | ss | extracted |
-| Active power, reads and writes alternating at 100 MHz | 269.1 uW | at most 500 uW | tt | extracted |
+| Power-down current | 961.4 nA | at most 1000 nA (stretch 400 nA) | ff | extracted |
+| Wake-up | 1.273 cycles | at most 2 cycles | ss | extracted |
+| Active power, reads and writes alternating at 100 MHz | 256.7 uW | at most 500 uW | tt | extracted |
 | Function: unique row patterns, their inverse, power-down and wake-up | 768 bits at every corner | 768 bits | every corner | extracted |
-| Lowest VDDP while a WWL is high, over VDD | 0.958 to 0.970 (lowest at fs) | | every corner | extracted |
-| Highest gate voltage of the boosted wordline path | 1.532 V | at most 1.6 V | ff | schematic row slice |
-| RBL capacitance, down to the sense trip | 23.9 fF | at most 25 fF (project row) | ss | model fit, extracted column |
-| Read current, down to the sense trip | 24.5 uA | at least 19 uA (project row) | ss | model fit, extracted column |
+| Lowest VDDP while a WWL is high, over VDD | 0.960 to 0.982 (lowest at ff) | at least 0.95 (project row) | every corner | extracted |
+| Highest gate voltage of the boosted wordline path | 1.584 V (SS 1.32 V -20 C) | at most 1.6 V | every corner at 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
+| Every cell of the written row on its written side as WWL falls, 30 samples, over VDD | 0.926 or more | at least 0.3 (project row) | SS -20 C and 100 C, SF -20 C | schematic row slice |
+| RBL capacitance, down to the sense trip | 24.0 fF | at most 25 fF (project row) | ss | model fit, extracted column |
+| Read current, down to the sense trip | 24.4 uA | at least 19 uA (project row) | ss | model fit, extracted column |
 
-Every figure of the table is from the CI run. The read butterfly at FS 1.08 V 100 C with its largest square (schematic, nominal sample), and the spread of the write margin at SF 1.08 V -20 C (schematic, 100 samples), both from `make plots` at commit 16c3808:
+Every figure of the table is from the CI run. The read butterfly at FS 1.08 V 100 C with its largest square (schematic, nominal sample), and the spread of the write margin at SF 1.08 V -20 C (schematic, 100 samples), both from `make plots` on the design of commit bf6d1be:
 
 ![Read butterfly at FS](plots/rnm_butterfly_fs.png)
 
@@ -177,4 +178,4 @@ The lower left corner of the drawn array (`make layout-plot`) and the routed seq
 
 ## Open items
 
-Each item that is not met or not built is listed with its reason in signoff/pending. At this landing they are the CPU time of the sign-off (over its budget), the rough tracking of the write transient by the write margin, and the Q pulse inside a read of 0 described above.
+Each item that is not met or not built is listed with its reason in signoff/pending. At this landing they are the CPU time of the sign-off (over its budget), the unknown tracking of the write transient by the write margin, the Q pulse inside a read of 0 described above, and two figures of the write that the crossings record misses at fast or 1.32 V corners: the restore's lead before WWL falls and a storage node's rise above its well during the droop (doc/crossings.md). The power-down current, 961.4 nA at FF 1.32 V 100 C, is within 4 % of its 1000 nA limit.

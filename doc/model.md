@@ -38,23 +38,23 @@ The model then runs in Icarus on the access bench's sequence (tb/model_access_tb
 
 ## Results
 
-From `signoff sim signoff/smiora.toml model --corner CORNER` on commit 243c9a6, one run for each corner. The CI runs of commits cb6d543 and 4802933 gave the same figures.
+From the CI run of commit bf6d1be (README), one run for each corner. The transistors' tca is the read block's own, no longer the whole macro's.
 
 | Corner | t_decode (ns) | C_RBL (fF) | I_cell (uA) | I_keeper (uA) | V_trip (V) | RBL, model / block (ns) | tca, model (ns) | tca, transistors (ns) | Error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.565 | 23.87 | 45.8 | 3.14 | 0.641 | 0.313 / 0.335 | 1.240 | 1.270 | 2.4 % |
-| ss | 0.901 | 23.89 | 24.5 | 2.59 | 0.529 | 0.600 / 0.661 | 2.133 | 2.215 | 3.7 % |
-| ff | 0.405 | 23.89 | 65.9 | 3.04 | 0.789 | 0.202 / 0.216 | 0.863 | 0.884 | 2.3 % |
-| fs | 0.739 | 23.92 | 33.7 | 1.89 | 0.546 | 0.402 / 0.415 | 1.590 | 1.612 | 1.4 % |
-| sf | 0.708 | 23.91 | 27.9 | 2.99 | 0.585 | 0.475 / 0.522 | 1.689 | 1.754 | 3.7 % |
+| tt | 0.562 | 24.01 | 45.6 | 3.14 | 0.640 | 0.316 / 0.342 | 1.247 | 1.273 | 2.0 % |
+| ss | 0.889 | 24.03 | 24.4 | 2.59 | 0.528 | 0.607 / 0.685 | 2.136 | 2.213 | 3.5 % |
+| ff | 0.409 | 24.05 | 65.9 | 3.04 | 0.789 | 0.203 / 0.215 | 0.874 | 0.886 | 1.3 % |
+| fs | 0.743 | 24.06 | 33.7 | 1.89 | 0.546 | 0.404 / 0.418 | 1.605 | 1.618 | 0.8 % |
+| sf | 0.719 | 24.04 | 28.0 | 2.99 | 0.585 | 0.477 / 0.520 | 1.707 | 1.750 | 2.5 % |
 
-The model is fast at every corner, mostly in the RBL stage. The equation takes the full read current from the moment RWL is at 90 %, while the stack is still turning on. A run took 46 to 58 CPU-seconds of block simulation and 133 to 169 CPU-seconds for the whole-macro reference.
+The model is fast at every corner, mostly in the RBL stage. The equation takes the full read current from the moment RWL is at 90 %, while the stack is still turning on. A run took 58 to 82 CPU-seconds of block simulation in the CI run, the read block included; the whole-macro reference that it replaced had taken 133 to 169 CPU-seconds on commit 243c9a6.
 
-The read bitline budget of the plan is held at SS 1.08 V -20 C by two project rows on the column block's figures: C_RBL at most 25 fF (23.9 fF) and I_cell at least 19 uA (24.5 uA). The keeper is 10.6 % of the read current there, a little over the plan's target of a tenth, and no row holds it.
+The read bitline budget of the plan is held at SS 1.08 V -20 C by two project rows on the column block's figures: C_RBL at most 25 fF (24.0 fF) and I_cell at least 19 uA (24.4 uA). The keeper is 10.6 % of the read current there, a little over the plan's target of a tenth, and no row holds it.
 
 ## Planted fault
 
-tests/faults/sense_pmos_wide.patch draws the sense inverter's PMOS 10 um wide instead of 1.0 um. On a clone of commit 243c9a6 with the patch and `make netlists`, the model bench at ss gave C_RBL 32.4 fF, which fails the rbl_capacitance row, and the model's tca moved from 2.133 to 2.274 ns (the transistors' from 2.215 to 2.402 ns). The fault is a [[fault]] entry, and the CI runs of commits cb6d543 and 4802933 caught it the same way.
+tests/faults/sense_pmos_wide.patch draws the sense inverter's PMOS 10 um wide instead of 1.0 um. On a clone of commit 243c9a6 with the patch and `make netlists`, the model bench at ss gave C_RBL 32.4 fF, which fails the rbl_capacitance row, and the model's tca moved from 2.133 to 2.274 ns (the transistors' from 2.215 to 2.402 ns). The fault is a [[fault]] entry, and the CI runs of commits cb6d543, 4802933 and bf6d1be caught it the same way.
 
 ## Long record
 

@@ -17,3 +17,5 @@ The figures of attempts 2 and 3 come from scratch runs of the row-slice decks wi
 Attempt 2 showed that the kick depends on the data (doc/failures/write-kick-data-dependent.md) and that a bounded wordline near 1.25 V at SS 1.08 V cannot write a 1 unless QB has already followed the droop down when A2 lifts Q (doc/failures/write-one-qb-stranded.md). Attempt 3 gave the droop its lead but the droop itself was too slow, because the 15 um lift diode at 0.5 um put about 60 fF of gate on VDDCELL. In attempt 4 the row reaches its level within the four delay cells before WWL, and the weakest sample at SF is the same one that failed in attempt 3.
 
 Attempts 5 to 7 show what the row's wire costs: the selected WWL is part of what the capacitor lifts, so 14.5 fF more of it cut the kick, and the write of 1 at SF -20 C, which has the least to spare, failed first (doc/failures/write-one-row-wiring.md). Moving the droop one delay cell later or holding it one cell longer made the weakest sample worse, so the capacitor alone was widened. At 7.6 um the highest gate voltage is 17 mV under the limit at SS 1.32 V -20 C, so the capacitor cannot grow further; a write that needs more kick needs a wider A2, and with it a wider cell.
+
+After attempt 7 a fresh mismatch seed at SS -20 C lost one write of 1, and the row assist's sink went from 6 um to 9 um for a deeper droop (doc/failures/write-one-weak-droop.md). With it the same figures are 1.584 V at SS 1.32 V -20 C, and at SF 1.08 V -20 C every sample on its written side by 0.949 VDD or more with the write of 1 at least 0.873 ns before WWL falls (`signoff sim signoff/smiora.toml wstress` and `signoff sim signoff/smiora.toml wtran` on commit bf6d1be, the figures of the CI run).
