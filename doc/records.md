@@ -59,3 +59,15 @@ The word read at the first accepting edge was the stored 0xA5C3.
 | Storage node above its well, most | 0.283 V | 0.275 V | 0.275 V | at most 0.3 V |
 
 Before the row assist's sink went from 6 um to 9 um, seed 4101 lost one write of 1: in sample 41010014 cell 0 was 0.07 V on its written side when WWL fell and read back 0, 47 of 48 bits (doc/failures/write-one-weak-droop.md). Seed 4102 wrote every bit with either sink.
+
+## Write and read margins with fresh mismatch seeds
+
+`signoff sim signoff/smiora.toml wm --seed 4103` (SF 1.08 V -20 C) and `signoff sim signoff/smiora.toml rnm --seed 4104` (FS 1.08 V 100 C), 100 samples each on the schematic, beside the CI run's figures at the same corners.
+
+| Figure | Fresh seed | CI's samples | Limit |
+|---|---|---|---|
+| Write margin: mean, sigma, mean minus 6 sigma | 591.7 mV, 32.9 mV, 394.1 mV | 594.7 mV, 29.1 mV, 419.9 mV | at least 50 mV |
+| Delivered WWL over the samples | 1.283 to 1.300 V | 1.282 to 1.298 V | |
+| Read noise margin: mean, sigma, mean minus 6 sigma | 368.1 mV, 17.6 mV, 262.8 mV | 368.4 mV, 18.5 mV, 257.4 mV | at least 80 mV |
+
+Both margins keep their limits with a wide spare. The fresh seed's sigma of the write margin is 13 % above the CI samples', which 100 samples allow (the standard error of a sigma from 100 samples is about 7 %).
