@@ -78,7 +78,7 @@ The project's own rows in the same run:
 | VDDP over VDD when ISO falls at wake-up | at least 0.95 | 0.978 | ss | extracted |
 | The drawn array: KLayout DRC, netgen LVS, our count of LU.b and wide-metal spacing | 0 errors, match, 0 | 0, match (2400 devices), 0 | | layout |
 
-Records outside CI, each with its command: the settled power-down current and the current during power-down entry, the wake-up with SLEEP falling just after a falling edge, and the write transient with two fresh mismatch seeds of our own at SS -20 C, which wrote every bit of 60 samples with every cell on its written side by 0.917 VDD or more (doc/records.md); every block's shortest bench at the crossings of the specification's ranges, the 1.32 V cold points included (doc/crossings.md), where every block works and meets the specification. There the highest gate voltage of the boosted path is 1.584 V at SS 1.32 V -20 C and 1.532 V at FF 1.32 V 100 C with worst-case capacitors. Two figures of the project's own write rows are not met at fast or 1.32 V crossings and are listed in signoff/pending: the restore's lead before WWL falls (0.100 ns at FF 1.32 V 100 C against 0.2 ns) and a storage node's rise above its well during the droop (0.344 V there against 0.3 V, under the 0.4 V of the well's own row).
+Records outside CI, each with its command: the settled power-down current and the current during power-down entry, the wake-up with SLEEP falling just after a falling edge, and the write transient with two fresh mismatch seeds of our own at SS -20 C, which wrote every bit of 60 samples with every cell on its written side by 0.917 VDD or more, and the write and read margins with fresh seeds, 394.1 mV and 262.8 mV mean minus 6 sigma (doc/records.md); every block's shortest bench at the crossings of the specification's ranges, the 1.32 V cold points included (doc/crossings.md), where every block works and meets the specification. There the highest gate voltage of the boosted path is 1.584 V at SS 1.32 V -20 C and 1.532 V at FF 1.32 V 100 C with worst-case capacitors. Two figures of the project's own write rows are not met at fast or 1.32 V crossings and are listed in signoff/pending: the restore's lead before WWL falls (0.100 ns at FF 1.32 V 100 C against 0.2 ns) and a storage node's rise above its well during the droop (0.344 V there against 0.3 V, under the 0.4 V of the well's own row).
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
