@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 ROW = 15
 COLUMN = 15
 
-# The project's cells that the block decks and the reference instantiate, all but the array
+# The project's cells that the block decks instantiate, all but the array
 CELLS = [
     "spice/smiora.spice",
     "spice/sm_ctrl.spice",
@@ -263,7 +263,7 @@ def rbl_discharge_ns(parameters):
 def reference_access_ns(folder, waves, vdd):
     """CLK to Q15 on the read of 0 that follows the read of 1, as the access bench takes tca.
 
-    At ss this agreed with the access bench on the whole macro within 0.9 % (doc/ci-time.md), so
+    At ss this agreed with the access bench on the whole macro within 0.8 % (doc/model.md), so
     the whole-macro run is no longer repeated at every corner."""
     zero = read_edges(waves, vdd)[2]
     times = access_times(folder / "model_read.dat", zero - 1e-12, vdd)

@@ -163,6 +163,6 @@ The whole of `.ci/run` took 44:48 on 8 cores in the CI run under Results, over t
 | scripts/draw_array.tcl | The drawn array core sm_array (bit cell, precharge, tap columns), run by Magic with `make layout` |
 | scripts/kitrules.py | Our own count of LU.b and wide-metal spacing violations in the array's GDS |
 | benches/ | ngspice decks. The whole-macro decks are typed out by scripts/gen_benches.py and the row-slice write deck by scripts/gen_slice.py |
-| smiora/ | Measurement scripts that the benches call: butterfly, wordline write margin, access time, the reference memory check, wake-up and hazards, and the model bench (block simulations, fit, Icarus and the reference) |
+| smiora/ | Measurement scripts that the benches call: butterfly, wordline write margin, access time, the reference memory check, wake-up and hazards, and the model bench (block simulations, fit, Icarus and the read block's clock to Q as the reference) |
 | signoff/ | The sign-off configurations of the macro (smiora.toml) and of the drawn array (sm_array.toml), the locked limits and the list of open items |
 | doc/ | The design review table, the array layout (layout.md), the records outside CI (records.md, crossings.md), the CPU time of the sign-off (ci-time.md), the failure notes, the records of attempts and the datasheet's plots with their script (plots/) |
