@@ -27,7 +27,7 @@ WIRE_FF = {
 
 def array_ports():
     return bus("WWL") + bus("RWL") + bus("VDDCELL") + bus("WBL", BITS) + bus("RBL", BITS) + bus("SO", BITS) + [
-        "PCREQ", "ISO", "VDD", "VSS"]
+        "PCREQ", "ISO", "VDDP", "VSSL", "VSS"]
 
 
 def rowdec_ports():
@@ -55,12 +55,12 @@ def array():
     lines.append("* cells, row r and column c")
     for row in range(WORDS):
         for column in range(BITS):
-            lines.append(f"xcell_{row}_{column} WWL{row} RWL{row} WBL{column} RBL{column} VDDCELL{row} VDD VSS sm_bitcell")
+            lines.append(f"xcell_{row}_{column} WWL{row} RWL{row} WBL{column} RBL{column} VDDCELL{row} VDDP VSSL VSS sm_bitcell")
     lines.append("")
 
     lines.append("* precharge and keeper, one per column")
     for column in range(BITS):
-        lines.append(f"xpre{column} PCREQ ISO SO{column} RBL{column} VDD VSS sm_precharge")
+        lines.append(f"xpre{column} PCREQ ISO SO{column} RBL{column} VDDP VSS sm_precharge")
     lines.append("")
 
     lines += [".ends sm_array", ""]
