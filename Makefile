@@ -50,7 +50,7 @@ clean:
 	rm -rf $(BUILD)
 
 # Regular SPICE levels, typed out by a script; signoff compares them with the committed copies
-GENERATED := $(addprefix $(BUILD)/spice/,sm_array.spice sm_rowdec.spice sm_ctrl.spice smiora.spice)
+GENERATED := $(addprefix $(BUILD)/spice/,sm_array.spice sm_rowdec.spice sm_ctrl.spice smiora.spice smiora_split.spice)
 all: $(GENERATED)
 $(GENERATED) &: scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py $(BUILD)/spice

@@ -1,6 +1,7 @@
 * Smiora rnm: read and hold butterfly curves of one 9T cell
 
 .include ../build/xschem/sm_bitcell.spice
+.include ../build/xschem/sm_retention.spice
 
 .csparam vsupply = {vdd}
 
@@ -11,7 +12,11 @@ vwwl wwl 0 0
 vwbl wbl 0 0
 vrbl rbl 0 {vdd}
 
-xcell wwl rwl wbl rbl vdd vdd vss sm_bitcell
+xcell wwl rwl wbl rbl vdd vdd vssl vss sm_bitcell
+
+* latches' ground through the footer, awake
+vhdr hdr_off 0 0
+xretention hdr_off vssl vdd vss sm_retention
 
 * Loop break on the one instance
 * Each storage node has its own forcing source behind a resistor. The resistor of the node being

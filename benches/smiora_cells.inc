@@ -1,5 +1,6 @@
 * Smiora netlist for the macro benches
 .include ../spice/smiora.spice
+.include ../spice/smiora_split.spice
 .include ../spice/sm_ctrl.spice
 .include ../spice/sm_rowdec.spice
 .include ../spice/sm_array.spice
@@ -11,4 +12,5 @@
 .include ../build/xschem/sm_wdrv.spice
 .include ../build/xschem/sm_sense.spice
 .include ../build/xschem/sm_header.spice
+.include ../build/xschem/sm_retention.spice
 .include ../build/xschem/sm_wwlboost.spice

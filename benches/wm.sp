@@ -11,28 +11,29 @@
 * the row on its swept wordline: the cell under test and the rest
 * The cells come first, so that a mismatch sample draws the same devices for the cell under
 * test here as for column 0 of the row-slice deck.
-xcell wwlt 0 wblt vdd vddcell vdd 0 sm_bitcell
-xrest1 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest2 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest3 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest4 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest5 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest6 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest7 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest8 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest9 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest10 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest11 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest12 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest13 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest14 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
-xrest15 wwlt 0 wblrest vdd vddcell vdd 0 sm_bitcell
+xcell wwlt 0 wblt vddp vddcell vddp vssl 0 sm_bitcell
+xrest1 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest2 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest3 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest4 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest5 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest6 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest7 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest8 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest9 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest10 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest11 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest12 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest13 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest14 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
+xrest15 wwlt 0 wblrest vddp vddcell vddp vssl 0 sm_bitcell
 
 * supplies: the periphery through its header
 vsup vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 vhdr hdr_off 0 0
 xheader hdr_off vddp vdd 0 sm_header
+xretention hdr_off vssl vdd 0 sm_retention
 
 * decoder with the boost: row 0 selected, WREN pulsed for the delivered WWL
 vhi hi_source 0 {vdd}
@@ -56,15 +57,15 @@ bwwl wwlt_source 0 v = 1.6 * min(max(v(sw) - 1, 0), 1)
 rwwl wwlt_source wwlt 100
 
 * row assist, droop held by WAS
-xassist was vddcell vdd 0 sm_rowassist
+xassist was vddcell vdd vssl 0 sm_rowassist
 
 * write drivers: the whole row is written with the value the test cell takes
 vdt dt_source 0 {vdd*(1-qstart)}
 rdt dt_source dt 100
 vdr dr_source 0 {vdd*(1-qstart)}
 rdr dr_source dr 100
-xwdt dt wblt vddp 0 sm_wdrv
-xwdr dr wblrest vddp 0 sm_wdrv
+xwdt dt hdr_off wblt vddp vssl 0 sm_wdrv
+xwdr dr hdr_off wblrest vddp vssl 0 sm_wdrv
 
 * starting state: each cell held at its stored value while vsw goes from 0 to 1,
 * the hold fading from 1 mS to nothing, so the sweep starts from a set latch

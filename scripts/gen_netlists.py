@@ -187,19 +187,34 @@ def ctrl():
     return lines
 
 
-def top():
+# Power-down consumers that the split variant brings out to pins of their own: VDD of each group,
+# the row assists' return to the latches' ground, and the array's share of VDDP.
+SPLIT_PINS = ["VDD_ASSIST", "VDD_HEADER", "VDD_RETENTION", "VDD_ISO", "VSSL_ASSIST", "VDDP_ARRAY", "VSSL", "VDDP"]
+
+
+def top(split=False):
     ports = ["CLK", "EN", "WE", "A0", "A1", "A2", "A3"] + bus("D", BITS) + bus("Q", BITS)
     ports += ["SLEEP", "READY", "ASLEEP", "RST_N", "VDD", "VDDC", "VSS"]
-    lines = header("smiora") + [".subckt smiora " + " ".join(ports), ""]
+    supply = {name: name for name in ("VDD_ASSIST", "VDD_HEADER", "VDD_RETENTION", "VDD_ISO")} if split else {
+        name: "VDD" for name in ("VDD_ASSIST", "VDD_HEADER", "VDD_RETENTION", "VDD_ISO")}
+    if split:
+        ports = ports[:-3] + SPLIT_PINS + ["VDDC", "VSS"]
+    name = "smiora_split" if split else "smiora"
+    lines = header(name)
+    if split:
+        lines += ["* The same macro with each power-down consumer on a pin of its own, for the current split", ""]
+    lines += [f".subckt {name} " + " ".join(ports), ""]
 
     lines += [
         "* sequencer on VDDC, and ISO rebuffered on VDD for the clamps",
         "xseq CLK RST_N SLEEP READY ASLEEP ISO0 HDR_OFF VDDC VSS sm_seq",
-        "xisobuf ISO ISO0 VDD VSS sg13g2_buf_4",
+        f"xisobuf ISO ISO0 {supply['VDD_ISO']} VSS sg13g2_buf_4",
         "xcw_iso ISO VSS cparasitic c=60f",
         "",
-        "* periphery header",
-        "xheader HDR_OFF VDDP VDD VSS sm_header",
+        "* periphery header, and the latches' ground with its retention level",
+        f"xheader HDR_OFF VDDP {supply['VDD_HEADER']} VSS sm_header",
+        f"xretention HDR_OFF VSSL {supply['VDD_RETENTION']} VSS sm_retention",
+        f"xcw_hdr_off HDR_OFF VSS cparasitic c={WIRE_FF['GLOBAL']}f",
         "",
         "* control, decoder",
     ]
@@ -210,23 +225,26 @@ def top():
     lines.append("")
 
     lines.append("* row write assists on VDD")
+    assist_return = "VSSL_ASSIST" if split else "VSSL"
     for row in range(WORDS):
-        lines.append(f"xassist{row} WAS{row} VDDCELL{row} VDD VSS sm_rowassist")
+        lines.append(f"xassist{row} WAS{row} VDDCELL{row} {supply['VDD_ASSIST']} {assist_return} VSS sm_rowassist")
     lines.append("")
 
     lines.append("* array with precharge")
-    lines.append("xarray " + " ".join(array_ports()) + " sm_array")
+    array_nets = ["VDDP_ARRAY" if port == "VDDP" and split else port for port in array_ports()]
+    lines.append("xarray " + " ".join(array_nets) + " sm_array")
     lines.append("")
 
     lines.append("* column periphery")
     for bit in range(BITS):
-        lines.append(f"xwdrv{bit} DL{bit} WBL{bit} VDDP VSS sm_wdrv")
+        lines.append(f"xwdrv{bit} DL{bit} HDR_OFF WBL{bit} VDDP VSSL VSS sm_wdrv")
         lines.append(f"xsense{bit} RBL{bit} LEN ISO SO{bit} Q{bit} VDDP VSS sm_sense")
-    lines += [".ends smiora", ""]
+    lines += [f".ends {name}", ""]
     return lines
 
 
-BLOCKS = {"sm_array": array, "sm_rowdec": rowdec, "sm_ctrl": ctrl, "smiora": top}
+BLOCKS = {"sm_array": array, "sm_rowdec": rowdec, "sm_ctrl": ctrl, "smiora": top,
+          "smiora_split": lambda: top(split=True)}
 
 
 def main():

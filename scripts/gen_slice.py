@@ -102,7 +102,7 @@ def well_pairs():
     boost, rail = "xrowdec.xboost.", "xrowdec.vbst"
     return [
         ("xcell0.q", "vddcell0"), ("xcell0.qb", "vddcell0"), ("xcell1.q", "vddcell0"), ("xcell1.qb", "vddcell0"),
-        ("xcell0.n", "vdd"), ("vddp", rail), (boost + "g", rail), ("wwl0", rail), ("xrowdec.xwwl0.nb", rail),
+        ("xcell0.n", "vddp"), ("vddp", rail), (boost + "g", rail), ("wwl0", rail), ("xrowdec.xwwl0.nb", rail),
         ("wwl1", rail), ("vddcell0", "vdd"),
     ]
 
@@ -115,8 +115,8 @@ def slice_netlist(words, start, wake=False):
     lines = [".include smiora_cells.inc", "", ".option reltol=1e-3 method=trap", ""]
     # The cells come first, so that a mismatch sample draws the same devices for column 0
     # here as for the cell under test of the wm deck.
-    lines.append("* row 0, RBL held at VDD as after precharge")
-    lines += [f"xcell{bit} wwl0 rwl0 wbl{bit} vdd vddcell0 vdd 0 sm_bitcell" for bit in range(BITS)]
+    lines.append("* row 0, RBL held at VDDP as after precharge")
+    lines += [f"xcell{bit} wwl0 rwl0 wbl{bit} vddp vddcell0 vddp vssl 0 sm_bitcell" for bit in range(BITS)]
     lines.append("")
     lines += [
         "* supplies: VDD through 1 ohm, VDDP through the header, the bench drivers apart",
@@ -128,6 +128,7 @@ def slice_netlist(words, start, wake=False):
         lines += [
             "vseq vddc 0 {vdd}",
             "xheader hdr_off vddp vdd 0 sm_header",
+            "xretention hdr_off vssl vdd 0 sm_retention",
             "",
             "* sequencer on VDDC, and ISO rebuffered on VDD as in the macro; ISO also carries the",
             "* clamps and gates of the 16 sense stages and precharge columns that the slice leaves out",
@@ -137,7 +138,7 @@ def slice_netlist(words, start, wake=False):
             f"xcw_iso_columns iso 0 cparasitic c={ISO_COLUMNS_FF}f",
         ]
     else:
-        lines += ["vhdr hdr_off 0 0", "xheader hdr_off vddp vdd 0 sm_header"]
+        lines += ["vhdr hdr_off 0 0", "xheader hdr_off vddp vdd 0 sm_header", "xretention hdr_off vssl vdd 0 sm_retention"]
     lines += [
         "",
         "* clock: a pulse source through 100 ohm into a kit buffer",
@@ -173,11 +174,12 @@ def slice_netlist(words, start, wake=False):
         "",
         "* row assists; row 0 carries the cells",
     ]
-    lines += [f"xassist{row} was{row} vddcell{row} vdd 0 sm_rowassist" for row in range(WORDS)]
+    lines += [f"xassist{row} was{row} vddcell{row} vdd vssl 0 sm_rowassist" for row in range(WORDS)]
     lines.append("")
     lines.append("* write drivers, with the 15 other cells of each column as WBL load")
     for bit in range(BITS):
-        lines += [f"xwdrv{bit} dl{bit} wbl{bit} vddp 0 sm_wdrv", f"xcw_wbl{bit} wbl{bit} 0 cparasitic c={WBL_FF}f"]
+        lines += [f"xwdrv{bit} dl{bit} hdr_off wbl{bit} vddp vssl 0 sm_wdrv",
+                  f"xcw_wbl{bit} wbl{bit} 0 cparasitic c={WBL_FF}f"]
     lines.append("")
     lines.append("* wiring of row 0")
     lines += [f"xcw_{net} {net} 0 cparasitic c={load}f" for net, load in ROW_WIRE_FF.items()]

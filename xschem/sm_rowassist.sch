@@ -10,6 +10,7 @@ T {WAS falls while WWL is still up: the restore lets L2 lift QB against the Q th
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=WAS}
 C {iopin.sym} -300 0 0 0 {name=p3 lab=VDDCELL}
 C {iopin.sym} -300 50 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -300 75 0 0 {name=p6 lab=VSSL}
 C {iopin.sym} -300 100 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MHEAD w=4.0u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
@@ -36,9 +37,9 @@ C {lab_pin.sym} 420 100 0 0 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MSW2 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 0 {name=l21 lab=SA}
 C {lab_pin.sym} 380 250 0 0 {name=l22 lab=WAS}
-C {lab_pin.sym} 420 280 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 420 280 0 0 {name=l23 lab=VSSL}
 C {lab_pin.sym} 420 250 0 0 {name=l24 lab=VSS}
-T {sink switch, stacked so that the idle leakage of 16 rows stays in the tens of nA at FF 100 C} 450 60 0 0 0.2 0.2 {}
+T {sink switch, stacked and returned to the latches' ground, which rises in power-down and turns the stack further off} 450 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 -100 0 0 {name=CWIRE model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 0 {name=l33 lab=VDDCELL}
 C {lab_pin.sym} 1200 -70 0 0 {name=l34 lab=VSS}
