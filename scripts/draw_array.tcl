@@ -27,7 +27,7 @@ proc mark {name layer x y} {
 
 # Bit cell
 
-# Wells and Activ, bands A (VDD well, E1) to D (latch NMOS) from the bottom. A2 lies along
+# Wells and Activ, bands A (VDDP well, E1) to D (latch NMOS) from the bottom. A2 lies along
 # the row, and its WBL side runs on over the top edge into the flipped row, which shares it.
 load sm_bitcell
 draw [list \
@@ -71,7 +71,7 @@ draw {
     poly 1.92 0.67 2.22 1.04
 }
 
-# Metal. The latch VSS rail is on Metal2, since the WBL contacts take the row edge on Metal1.
+# Metal. The latch rail (VSSL) is on Metal2, since the WBL contacts take the row edge on Metal1.
 draw [list \
     m1 0 0 $W 0.08 \
     m1 1.015 0 1.175 0.47 \
@@ -135,7 +135,7 @@ draw {
     via1 1.79 4.50 1.99 4.70
 }
 
-# Precharge and keeper, below row 0, sharing its VDD rail and well
+# Precharge and keeper, below row 0, sharing its VDDP rail and well
 
 load sm_precharge
 draw [list \
@@ -201,8 +201,10 @@ draw {
     via1 0.60 -4.49 0.80 -4.29
 }
 
-# Tap column: VDDCELL well tie and the VDD and VSS straps on Metal3. The vias on the
-# shared rails sit 0.25 um off the row boundary, so the flipped neighbour's vias keep their space.
+# Tap column: VDDCELL well tie, the VDDP and VSS straps on Metal3 and the VSSL strap on Metal5.
+# Metal3 has no fourth track beside the VDDCELL landing in band C, so the latch rails climb to
+# Metal5 through the middle track of band D. The vias on the shared rails sit 0.25 um off the
+# row boundary, so the flipped neighbour's vias keep their space.
 
 load sm_tap
 draw [list \
@@ -219,12 +221,15 @@ draw [list \
     m2 0.40 2.915 1.00 3.16 \
     m2 0.15 0 0.56 0.50 \
     m2 0.80 1.76 1.19 2.26 \
-    m2 0.80 3.90 1.19 $H \
+    m2 0.52 3.90 0.82 $H \
     m2 0 4.50 $TAP $H \
     m3 0.15 0 0.36 $H \
     m3 0.98 0 1.19 $H \
     m3 0.57 2.62 0.77 3.34 \
+    m3 0.57 3.88 0.77 $H \
     m4 0 2.96 $TAP 3.16 \
+    m4 0.52 3.88 0.82 $H \
+    m5 0.52 0 0.82 $H \
     nsc 0.47 2.98 0.93 3.14 \
     via1 0.57 2.96 0.77 3.16 \
     via2 0.57 2.96 0.77 3.16 \
@@ -233,7 +238,9 @@ draw [list \
     via2 0.155 0.25 0.355 0.45 \
     via1 0.985 1.91 1.185 2.11 \
     via2 0.985 1.91 1.185 2.11 \
-    via2 0.985 4.15 1.185 4.35 \
+    via2 0.57 4.15 0.77 4.35 \
+    via3 0.57 4.15 0.77 4.35 \
+    via4 0.57 4.15 0.77 4.35 \
 ]
 
 load sm_pretap
@@ -246,6 +253,7 @@ draw [list \
     m2 0.70 -5.04 1.34 -4.71 \
     m3 0.15 -$PRE 0.36 0 \
     m3 0.98 -$PRE 1.19 0 \
+    m5 0.52 -$PRE 0.82 0 \
     via1 0.985 -4.96 1.185 -4.76 \
     via2 0.985 -4.96 1.185 -4.76 \
 ]
@@ -268,8 +276,8 @@ set taps [list 0 [expr {$TAP + 8 * $W}] [expr {2 * $TAP + 16 * $W}]]
 set right [expr {3 * $TAP + $COLUMNS * $W}]
 set top [expr {$ROWS * $H}]
 
-# Odd rows are flipped, with the cell origin on the row's top edge. A row pair shares its VDD
-# rail and E1 well, and neighbouring pairs share the latch VSS rail and the WBL contacts.
+# Odd rows are flipped, with the cell origin on the row's top edge. A row pair shares its VDDP
+# rail and E1 well, and neighbouring pairs share the latch VSSL rail and the WBL contacts.
 for {set row 0} {$row < $ROWS} {incr row} {
     set flip [expr {$row % 2 ? "v" : ""}]
     set y [expr {$row % 2 ? ($row + 1) * $H : $row * $H}]
@@ -287,7 +295,7 @@ for {set column 0} {$column < $COLUMNS} {incr column} {
     place sm_precharge [column_x $column] 0
 }
 
-# The last row is flipped, so its VDD rail and well get their other half here
+# The last row is flipped, so its VDDP rail and well get their other half here
 draw [list \
     nwell 0 $top $right [expr {$top + 0.40}] \
     m1 0 $top $right [expr {$top + 0.08}] \
@@ -309,7 +317,8 @@ for {set column 0} {$column < $COLUMNS} {incr column} {
 }
 mark PCREQ metal2 0.10 -4.39
 mark ISO metal2 0.10 -3.91
-mark VDD metal3 0.255 [expr {0.10 - $PRE}]
+mark VDDP metal3 0.255 [expr {0.10 - $PRE}]
+mark VSSL metal5 0.67 [expr {0.10 - $PRE}]
 mark VSS metal3 1.085 [expr {0.10 - $PRE}]
 
 gds write $out/sm_array.gds
