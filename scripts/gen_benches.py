@@ -527,7 +527,9 @@ def ratio_deck():
     lines += ["rpcreq pcreq 0 100", "riso iso 0 100", ""]
     pins = [f"wwl{row}" for row in range(WORDS)] + [f"rwl{row}" for row in range(WORDS)]
     pins += [f"vddcell{row}" for row in range(WORDS)] + [f"wbl{bit}" for bit in range(BITS)]
-    pins += [f"rbl{bit}" for bit in range(BITS)] + [f"so{bit}" for bit in range(BITS)] + ["pcreq", "iso", "vdd", "0"]
+    pins += [f"rbl{bit}" for bit in range(BITS)] + [f"so{bit}" for bit in range(BITS)] + ["pcreq", "iso", "vdd", "0", "0"]
+    lines.append("* VDDP on the bench supply. VSSL is grounded because the retention footer, which holds it")
+    lines.append("* at ground in an awake macro, is not in this bench.")
     lines.append("xarray " + " ".join(pins) + " sm_array")
     lines.append("")
     lines.append("* every cell stores 0, so the accessed cell's E4 conducts")
