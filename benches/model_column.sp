@@ -25,14 +25,15 @@ viso iso 0 0
 vlen len 0 {vdd}
 vrbl rbl15 0 dc {vdd} pwl(0 {vdd} 1n {vdd} 2n 0)
 
-* row 15 and column 15 of the array, idle rows and write lines low
+* row 15 and column 15 of the array, idle rows and write lines low, E1 and the precharge on
+* VDDP, and VSSL grounded as the retention footer holds it in an awake macro
 xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rbl15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd so15
-+ pcreq iso vdd 0 sm_array_cut
++ pcreq iso vddp 0 0 sm_array_cut
 
 * the sense stage on RBL15 with its Q load, and a second one on its own input for the trip
 xsense rbl15 len iso so_sense q vddp 0 sm_sense

@@ -91,7 +91,9 @@ xwdrv13 dl13 wbl13 vddp 0 sm_wdrv
 xwdrv14 dl14 wbl14 vddp 0 sm_wdrv
 xwdrv15 dl15 wbl15 vddp 0 sm_wdrv
 
-* row 15 and column 15 of the array; the other bitlines sit at VDD, where their precharge holds them
+* row 15 and column 15 of the array. The other bitlines sit at VDD, where their precharge holds
+* them once VDDP is up. E1 and the precharge are on VDDP, and VSSL is grounded because the
+* retention footer that holds it there in an awake macro is not in this block.
 xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vddcell0 vddcell1 vddcell2 vddcell3 vddcell4 vddcell5 vddcell6 vddcell7
@@ -99,7 +101,7 @@ xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rbl15
 + so0 so1 so2 so3 so4 so5 so6 so7 so8 so9 so10 so11 so12 so13 so14 so15
-+ pcreq iso vdd 0 sm_array_cut
++ pcreq iso vddp 0 0 sm_array_cut
 
 * sense: the latch enable sees all 16 columns
 xsense0 vdd len iso so0 q0 vddp 0 sm_sense

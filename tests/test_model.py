@@ -12,7 +12,7 @@ VDD = 1.08
 def extracted(rows=16, columns=16, tail=".ends sm_array"):
     ports = ([f"WWL{i}" for i in range(16)] + [f"RWL{i}" for i in range(16)] + [f"VDDCELL{i}" for i in range(16)]
              + [f"WBL{i}" for i in range(16)] + [f"RBL{i}" for i in range(16)] + [f"SO{i}" for i in range(16)]
-             + ["PCREQ", "ISO", "VDD", "VSS"])
+             + ["PCREQ", "ISO", "VDDP", "VSSL", "VSS"])
     lines = ["* sm_array, extracted by Magic", ".subckt sm_array " + " ".join(ports)]
     number = 0
     for row in range(rows):
@@ -20,10 +20,11 @@ def extracted(rows=16, columns=16, tail=".ends sm_array"):
             cell = f"xcell_{row}_{column}"
             lines.append(f"X{number} RBL{column} RWL{row} {cell}_n VSS sg13_lv_nmos w=0.4u l=0.13u")
             lines.append(f"X{number + 1} {cell}_qb {cell}_q VDDCELL{row} VDDCELL{row} sg13_lv_pmos w=0.3u l=0.5u")
-            number += 2
+            lines.append(f"X{number + 2} {cell}_q {cell}_qb VSSL VSS sg13_lv_nmos w=0.15u l=0.13u")
+            number += 3
     for column in range(columns):
-        lines.append(f"X{number} RBL{column} xpre{column}_pcg VDD VDD sg13_lv_pmos w=1u l=0.13u")
-        lines.append(f"X{number + 1} VDD SO{column} RBL{column} VDD sg13_lv_pmos w=0.15u l=0.13u")
+        lines.append(f"X{number} RBL{column} xpre{column}_pcg VDDP VDDP sg13_lv_pmos w=1u l=0.13u")
+        lines.append(f"X{number + 1} VDDP SO{column} RBL{column} VDDP sg13_lv_pmos w=0.15u l=0.13u")
         number += 2
     lines += ["Cw0 RBL15 xcell_15_15_n 3.5e-17",     # inside the cut
               "Cw1 RBL14 xcell_15_15_qb 1e-18",       # a port and a kept net
@@ -37,10 +38,11 @@ def extracted(rows=16, columns=16, tail=".ends sm_array"):
 def test_cut_keeps_row_and_column():
     text = model.cut_array(extracted())
     devices = [line for line in text.splitlines() if line.startswith("X")]
-    # 31 cells with two devices each, and the column's precharge and keeper
-    assert len(devices) == 31 * 2 + 2
+    # 31 cells with three devices each, and the column's precharge and keeper
+    assert len(devices) == 31 * 3 + 2
     assert any("RWL15 xcell_15_0_n" in line for line in devices)
     assert any("RWL0 xcell_0_15_n" in line for line in devices)
+    assert any("xcell_15_0_qb VSSL VSS" in line for line in devices)
     assert not any("xcell_14_14" in line for line in devices)
     assert not any("SO14" in line for line in devices)
     assert text.splitlines()[0].startswith(".subckt sm_array_cut WWL0 ")
