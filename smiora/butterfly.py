@@ -92,13 +92,17 @@ def margin(directory, mode):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="smiora.butterfly", description=__doc__)
     parser.add_argument("directory", help="folder with read_a, read_b, hold_a and hold_b .dat")
+    parser.add_argument("--hold", action="store_true", help="hold curves alone, as a cell asleep has no read")
     args = parser.parse_args(argv)
     try:
         if not os.path.isdir(args.directory):
             raise DataError(f"{args.directory}: no such folder")
-        read = margin(args.directory, "read")
         hold = margin(args.directory, "hold")
-        report({"rnm_mv": 1000 * read, "hnm_mv": 1000 * hold})
+        if args.hold:
+            report({"hnm_mv": 1000 * hold})
+        else:
+            read = margin(args.directory, "read")
+            report({"rnm_mv": 1000 * read, "hnm_mv": 1000 * hold})
     except DataError as error:
         return fail("smiora.butterfly", error)
     return 0

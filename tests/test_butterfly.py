@@ -216,3 +216,20 @@ def test_empty_curve(call, cases, tmp_path):
     status, out, err = call(main, folder)
     assert status != 0 and out == ""
     assert "hold_a.dat: empty file" in err
+
+
+def test_hold_alone_needs_no_read_curves(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    (folder / "read_a.dat").unlink()
+    (folder / "read_b.dat").unlink()
+    status, figures, _ = call(main, folder, "--hold")
+    assert status == 0
+    assert figures == {"hnm_mv": pytest.approx(500.0, abs=0.01)}
+
+
+def test_hold_alone_still_needs_both_hold_curves(call, cases, tmp_path):
+    folder = copy_case(cases, tmp_path)
+    (folder / "hold_a.dat").unlink()
+    status, out, err = call(main, folder, "--hold")
+    assert status != 0 and out == ""
+    assert "hold_a.dat: no such file" in err

@@ -26,12 +26,17 @@ C {lab_pin.sym} 380 -50 0 0 {name=l10 lab=FOOT}
 C {lab_pin.sym} 420 -20 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 -50 0 0 {name=l12 lab=VSS}
 T {thick oxide, so it leaks nothing at the retention level; 37 ohm at SS -20 C carries the write drivers' pull-down and the row assists' sink} 450 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -50 0 0 {name=MCLAMP w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -50 0 0 {name=MCLAMP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -80 0 0 {name=l13 lab=VSSL}
 C {lab_pin.sym} 780 -50 0 0 {name=l14 lab=VSSL}
 C {lab_pin.sym} 820 -20 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 820 -50 0 0 {name=l16 lab=VSS}
-T {diode that sets the retention level against the array's own leakage} 850 -100 0 0 0.2 0.2 {}
+T {the two diodes set the retention level against the array's own leakage: the NMOS tracks the latches' NMOS and the PMOS, in a well of its own on VSSL, tracks L1 and L2, so the level stays between 0.20 and 0.29 V over the corners} 850 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=MCLAMPP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 120 0 0 {name=l19 lab=VSSL}
+C {lab_pin.sym} 780 150 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 820 180 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 820 150 0 0 {name=l22 lab=VSSL}
 C {sg13g2_pr/cap_cpara.sym} 1200 -50 0 0 {name=CWIRE model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1200 -80 0 0 {name=l17 lab=VSSL}
 C {lab_pin.sym} 1200 -20 0 0 {name=l18 lab=VSS}
