@@ -9,7 +9,7 @@ BUILD := build
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test function signoff clean deps spice benches pdcur-settled wake-late
+.PHONY: all netlists test function signoff clean deps spice benches pdcur-settled retention-settle wake-late
 
 all: netlists
 
@@ -45,6 +45,10 @@ signoff: all deps
 # Settled power-down current at ff, recorded outside CI (doc/records.md)
 pdcur-settled: all deps
 	signoff sim signoff/records/outside_ci.toml pdcur_settled --corner ff
+
+# Retention level settling from the footer's release, at ff and ss, recorded outside CI (doc/records.md)
+retention-settle: all deps
+	signoff sim signoff/records/outside_ci.toml retention_settle --corner ff,ss
 
 clean:
 	rm -rf $(BUILD)

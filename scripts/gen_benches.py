@@ -300,13 +300,13 @@ def access_bench():
 WAKE_WORD = 0xA5C3
 
 
-def cell_states(row, word, array="xdut.xarray"):
+def cell_states(row, word, array="xdut.xarray", card=".ic"):
     # The array is simulated as its flat extraction, where a cell's Q is the net xcell_R_C_q.
     lines = []
     for bit in range(BITS):
         high, low = ("q", "qb") if word >> bit & 1 else ("qb", "q")
         cell = f"v({array}.xcell_{row}_{bit}"
-        lines.append(f".ic {cell}_{high})={{vdd}} {cell}_{low})=0")
+        lines.append(f"{card} {cell}_{high})={{vdd}} {cell}_{low})=0")
     return lines
 
 
@@ -401,14 +401,16 @@ def asleep_macros(vddp, split=False):
         if split:
             pins = macro_pins(str(pattern))
             supply = pins.index(f"vdd{pattern}")
-            joined = [f"vdd{pattern}"] * 4 + [f"vssl{pattern}", f"vddp{pattern}", f"vssl{pattern}", f"vddp{pattern}"]
+            joined = [f"vdd{pattern}"] * 4 + [f"vssl{pattern}", "0", f"vddp{pattern}", f"vssl{pattern}", f"vddp{pattern}"]
             lines.append(f"{instance} " + " ".join(pins[:supply] + joined + pins[supply + 1:]) + " smiora_split")
         else:
             lines.append(f"{instance} " + " ".join(macro_pins(str(pattern))) + " smiora")
         lines += q_load(f"{pattern}_")
         lines.append(f".ic v({vddp_node(pattern, split)})={vddp}")
+        # An initial condition would pin each cell's low node at 0 through the operating point and
+        # hold the latches' ground down with it, so the split starts the cells from a nodeset.
         for row in range(WORDS):
-            lines += cell_states(row, 0xFFFF * pattern, f"{instance}.xarray")
+            lines += cell_states(row, 0xFFFF * pattern, f"{instance}.xarray", ".nodeset" if split else ".ic")
         lines.append("")
     return lines
 
@@ -431,8 +433,8 @@ def pd_current(start, stop, split=False):
     return [
         f"meas tran current_all0 avg i(vsup0) from={seconds(start)} to={seconds(stop)}",
         f"meas tran current_all1 avg i(vsup1) from={seconds(start)} to={seconds(stop)}",
-        f"meas tran vddp_all0 find v({vddp_node(0, split)}) at={seconds(stop)}",
-        f"meas tran vddp_all1 find v({vddp_node(1, split)}) at={seconds(stop)}",
+        f"meas tran vddp_all0 find v({vddp_node(0, split)}) at={seconds(stop - 1e-9)}",
+        f"meas tran vddp_all1 find v({vddp_node(1, split)}) at={seconds(stop - 1e-9)}",
         "let ipd_all0_na = -current_all0 * 1e9",
         "let ipd_all1_na = -current_all1 * 1e9",
         "let ipd_na = max(ipd_all0_na, ipd_all1_na)",
@@ -444,7 +446,7 @@ PDCUR_STOP = 1e-6
 PDCUR_WINDOW = 200e-9
 
 # Consumers of the split variant: the pin that feeds each, and whether its current leaves the macro there
-SPLIT_CONSUMERS = {"assist_vdd": ("VDD_ASSIST", 1), "assist_own": ("VSSL_ASSIST", -1),
+SPLIT_CONSUMERS = {"assist_vdd": ("VDD_ASSIST", 1), "assist_return": ("VSSL_ASSIST", -1), "assist_bulk": ("VSS_ASSIST", -1),
                    "header": ("VDD_HEADER", 1), "retention": ("VDD_RETENTION", 1), "iso": ("VDD_ISO", 1),
                    "array_vddp": ("VDDP_ARRAY", 1)}
 
@@ -457,8 +459,10 @@ def pd_split(start, stop):
         for consumer, (pin, sign) in SPLIT_CONSUMERS.items():
             lines.append(f"meas tran {consumer}{pattern} avg i(xall{pattern}:{pin.lower()}) {window}")
             lines.append(f"let {consumer}{pattern}_na = {sign} * {consumer}{pattern} * 1e9")
-        # the assists' VDD feeds the latches through VDDCELL and the assists' own sink, which returns on VSSL
-        lines += [f"let latches{pattern}_na = assist_vdd{pattern}_na - assist_own{pattern}_na",
+        # The assists' VDD feeds the latches through VDDCELL and the assists' own sink, which returns
+        # on VSSL and, through its junctions, on the substrate.
+        lines += [f"let assist_own{pattern}_na = assist_return{pattern}_na + assist_bulk{pattern}_na",
+                  f"let latches{pattern}_na = assist_vdd{pattern}_na - assist_own{pattern}_na",
                   f"let parts{pattern}_na = assist_vdd{pattern}_na + header{pattern}_na + retention{pattern}_na"
                   f" + iso{pattern}_na",
                   f"let split_error{pattern} = abs(parts{pattern}_na - ipd_all{pattern}_na)"
@@ -506,7 +510,8 @@ def split_pin(pin):
     """Position of a pin on the split variant's port list, counted from 1 as .probe counts."""
     ports = ["CLK", "EN", "WE", "A0", "A1", "A2", "A3"] + [f"D{bit}" for bit in range(BITS)] + [
         f"Q{bit}" for bit in range(BITS)] + ["SLEEP", "READY", "ASLEEP", "RST_N"] + [
-        "VDD_ASSIST", "VDD_HEADER", "VDD_RETENTION", "VDD_ISO", "VSSL_ASSIST", "VDDP_ARRAY", "VSSL", "VDDP", "VDDC", "VSS"]
+        "VDD_ASSIST", "VDD_HEADER", "VDD_RETENTION", "VDD_ISO", "VSSL_ASSIST", "VSS_ASSIST", "VDDP_ARRAY", "VSSL", "VDDP",
+        "VDDC", "VSS"]
     return ports.index(pin) + 1
 
 
@@ -529,12 +534,16 @@ def pdcur_settled_deck():
     for name, values in levels.items():
         lines += driven_input(name, f"pwl({pwl(values, bench)})")
     lines.append("")
-    lines += asleep_macros("{vdd}")
+    lines.append(".probe " + " ".join(f"i(xall{pattern},{split_pin(pin)})" for pattern in (0, 1)
+                                      for pin, _ in SPLIT_CONSUMERS.values()))
+    lines += asleep_macros("{vdd}", split=True)
 
     # VDDP is settled once it moves less than 1 mV/us over the last microsecond.
-    lines += [".control", "save i(vsup0) i(vsup1) v(xall0.vddp) v(xall1.vddp) v(asleep0) v(asleep1) v(vdrive)",
+    lines += [".control", "save i(vsup0) i(vsup1) v(vddp0) v(vddp1) v(vssl0) v(vssl1) v(asleep0) v(asleep1) v(vdrive)"
+              + "".join(f" i(xall{pattern}:{pin.lower()})" for pattern in (0, 1) for pin, _ in SPLIT_CONSUMERS.values()),
               f"tran 10n {seconds(SETTLED_STOP)}"]
-    lines += pd_current(SETTLED_STOP - PDCUR_WINDOW, SETTLED_STOP)
+    lines += pd_current(SETTLED_STOP - PDCUR_WINDOW, SETTLED_STOP, split=True)
+    lines += pd_split(SETTLED_STOP - PDCUR_WINDOW, SETTLED_STOP)
     # Entry: from the edge that samples SLEEP (edge 2) to 5 ns after the header turns off (edge 4).
     entry_start, entry_stop = bench.edge_time(2), bench.edge_time(4) + 5e-9
     for pattern in (0, 1):
@@ -547,7 +556,7 @@ def pdcur_settled_deck():
               "print entry_avg_ua entry_peak_ua"]
     for pattern in (0, 1):
         lines += [
-            f"meas tran vddp_before{pattern} find v(xall{pattern}.vddp) at={seconds(SETTLED_STOP - 1e-6)}",
+            f"meas tran vddp_before{pattern} find v(vddp{pattern}) at={seconds(SETTLED_STOP - 1e-6)}",
             f"let drift{pattern} = abs(vddp_all{pattern} - vddp_before{pattern}) * 1e3",
             f"meas tran asleep_level{pattern} find v(asleep{pattern}) at={seconds(SETTLED_STOP)}",
         ]

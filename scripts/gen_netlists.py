@@ -188,8 +188,9 @@ def ctrl():
 
 
 # Power-down consumers that the split variant brings out to pins of their own: VDD of each group,
-# the row assists' return to the latches' ground, and the array's share of VDDP.
-SPLIT_PINS = ["VDD_ASSIST", "VDD_HEADER", "VDD_RETENTION", "VDD_ISO", "VSSL_ASSIST", "VDDP_ARRAY", "VSSL", "VDDP"]
+# the row assists' returns to the latches' ground and to the substrate, and the array's share of VDDP.
+SPLIT_PINS = ["VDD_ASSIST", "VDD_HEADER", "VDD_RETENTION", "VDD_ISO", "VSSL_ASSIST", "VSS_ASSIST", "VDDP_ARRAY",
+              "VSSL", "VDDP"]
 
 
 def top(split=False):
@@ -225,9 +226,9 @@ def top(split=False):
     lines.append("")
 
     lines.append("* row write assists on VDD")
-    assist_return = "VSSL_ASSIST" if split else "VSSL"
+    assist_return, assist_bulk = ("VSSL_ASSIST", "VSS_ASSIST") if split else ("VSSL", "VSS")
     for row in range(WORDS):
-        lines.append(f"xassist{row} WAS{row} VDDCELL{row} {supply['VDD_ASSIST']} {assist_return} VSS sm_rowassist")
+        lines.append(f"xassist{row} WAS{row} VDDCELL{row} {supply['VDD_ASSIST']} {assist_return} {assist_bulk} sm_rowassist")
     lines.append("")
 
     lines.append("* array with precharge")
