@@ -13,4 +13,5 @@
 .include ../build/xschem/sm_sense.spice
 .include ../build/xschem/sm_header.spice
 .include ../build/xschem/sm_retention.spice
+.include ../build/xschem/sm_isodrv.spice
 .include ../build/xschem/sm_wwlboost.spice

@@ -300,13 +300,13 @@ def access_bench():
 WAKE_WORD = 0xA5C3
 
 
-def cell_states(row, word, array="xdut.xarray", card=".ic"):
+def cell_states(row, word, array="xdut.xarray", high_only=False):
     # The array is simulated as its flat extraction, where a cell's Q is the net xcell_R_C_q.
     lines = []
     for bit in range(BITS):
         high, low = ("q", "qb") if word >> bit & 1 else ("qb", "q")
         cell = f"v({array}.xcell_{row}_{bit}"
-        lines.append(f"{card} {cell}_{high})={{vdd}} {cell}_{low})=0")
+        lines.append(f".ic {cell}_{high})={{vdd}}" + ("" if high_only else f" {cell}_{low})=0"))
     return lines
 
 
@@ -407,10 +407,10 @@ def asleep_macros(vddp, split=False):
             lines.append(f"{instance} " + " ".join(macro_pins(str(pattern))) + " smiora")
         lines += q_load(f"{pattern}_")
         lines.append(f".ic v({vddp_node(pattern, split)})={vddp}")
-        # An initial condition would pin each cell's low node at 0 through the operating point and
-        # hold the latches' ground down with it, so the split starts the cells from a nodeset.
+        # Pinning a cell's low node at 0 through the operating point would hold the latches' ground
+        # down with it, so the split pins the high nodes alone and lets the ground settle.
         for row in range(WORDS):
-            lines += cell_states(row, 0xFFFF * pattern, f"{instance}.xarray", ".nodeset" if split else ".ic")
+            lines += cell_states(row, 0xFFFF * pattern, f"{instance}.xarray", high_only=split)
         lines.append("")
     return lines
 

@@ -87,10 +87,12 @@ def rowdec():
     lines.append("")
 
     # The clamps hold every wordline and assist select low on VDD's side while VDDP is off or ramping.
+    # Their gates sit at VDD all through power-down, where a thin oxide leaks 3 nA/um2, so they are
+    # thick-oxide devices.
     lines.append("* wordline clamps, gated by ISO")
     for row in range(WORDS):
         for net in ("RWL", "WWL", "WAS"):
-            lines.append(f"xcl_{net.lower()}{row} {net}{row} ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1")
+            lines.append(f"xcl_{net.lower()}{row} {net}{row} ISO VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1")
     lines.append("")
 
     # The WWL decoders run from the boosted rail, so an unselected driver's gate rises with it.
@@ -209,7 +211,7 @@ def top(split=False):
     lines += [
         "* sequencer on VDDC, and ISO rebuffered on VDD for the clamps",
         "xseq CLK RST_N SLEEP READY ASLEEP ISO0 HDR_OFF VDDC VSS sm_seq",
-        f"xisobuf ISO ISO0 {supply['VDD_ISO']} VSS sg13g2_buf_4",
+        f"xisobuf ISO0 ISO {supply['VDD_ISO']} VSS sm_isodrv",
         "xcw_iso ISO VSS cparasitic c=60f",
         "",
         "* periphery header, and the latches' ground with its retention level",
@@ -220,7 +222,9 @@ def top(split=False):
         "* control, decoder",
     ]
     # The top level names its nets as the blocks name their ports, but for the latched address.
-    lines.append("xctrl " + " ".join(ctrl_ports()) + " sm_ctrl")
+    # The control takes ISO straight from the sequencer, ahead of the driver's delay, so that at the
+    # first access after wake-up its assist select still leads the write wordline.
+    lines.append("xctrl " + " ".join("ISO0" if port == "ISO" else port for port in ctrl_ports()) + " sm_ctrl")
     decoder = [port.replace("A", "AL", 1) if port[0] == "A" and port[1:2].isdigit() else port for port in rowdec_ports()]
     lines.append("xrowdec " + " ".join(decoder) + " sm_rowdec")
     lines.append("")

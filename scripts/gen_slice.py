@@ -133,7 +133,7 @@ def slice_netlist(words, start, wake=False):
             "* sequencer on VDDC, and ISO rebuffered on VDD as in the macro; ISO also carries the",
             "* clamps and gates of the 16 sense stages and precharge columns that the slice leaves out",
             "xseq clk rst_n sleep ready asleep iso0 hdr_off vddc 0 sm_seq",
-            "xisobuf iso iso0 vdd 0 sg13g2_buf_4",
+            "xisobuf iso0 iso vdd 0 sm_isodrv",
             "xcw_iso iso 0 cparasitic c=60f",
             f"xcw_iso_columns iso 0 cparasitic c={ISO_COLUMNS_FF}f",
         ]
@@ -164,12 +164,13 @@ def slice_netlist(words, start, wake=False):
     lines.append("")
 
     data = "d0 " + " ".join(["drest"] * (BITS - 1))
+    control_iso = "iso0" if wake else "iso"
     latched = " ".join(f"dl{bit}" for bit in range(BITS))
     address = "al0 al0b al1 al1b al2 al2b al3 al3b"
     wordlines = lambda stem: " ".join(f"{stem}{row}" for row in range(WORDS))
     lines += [
         "* control and decoder",
-        f"xctrl clk hi hi lo lo lo lo {data} {ready} iso {address} {latched} rden wren waen pcreq len vddp 0 sm_ctrl",
+        f"xctrl clk hi hi lo lo lo lo {data} {ready} {control_iso} {address} {latched} rden wren waen pcreq len vddp 0 sm_ctrl",
         f"xrowdec {address} rden wren waen iso {wordlines('rwl')} {wordlines('wwl')} {wordlines('was')} vddp 0 sm_rowdec",
         "",
         "* row assists; row 0 carries the cells",

@@ -9,12 +9,12 @@ C {ipin.sym} -300 -100 0 0 {name=p1 lab=HDR_OFF}
 C {iopin.sym} -300 -50 0 0 {name=p2 lab=VSSL}
 C {iopin.sym} -300 0 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 50 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPF w=2u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPF w=4u l=0.26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=HDR_OFF}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=FOOT}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
-T {thick oxide: off all through power-down, where an lv PMOS of this size would leak 15 nA} 50 -250 0 0 0.2 0.2 {}
+T {off all through power-down: L 0.26 leaks a sixth of L 0.13 for the same drive, and the footer's gate must be up within a nanosecond of release at SS -20 C, which a thick-oxide PMOS of any sane width is not} 50 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MNF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l5 lab=FOOT}
 C {lab_pin.sym} -20 -50 0 0 {name=l6 lab=HDR_OFF}

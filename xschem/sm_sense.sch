@@ -94,15 +94,15 @@ C {lab_pin.sym} 1980 0 0 0 {name=l58 lab=SOL}
 C {lab_pin.sym} 2020 30 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l60 lab=VSS}
 T {Q stage is a NOR of SOL and ISO: a kit flip-flop plus 10 fF and the port wire} 2050 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MCLAMP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MCLAMP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l61 lab=Q}
 C {lab_pin.sym} 2380 0 0 0 {name=l62 lab=ISO}
 C {lab_pin.sym} 2420 30 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 2420 0 0 0 {name=l64 lab=VSS}
-T {Q clamp: ISO comes from VDD, so it holds Q low with VDDP off} 2450 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MRST w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Q clamp: ISO comes from VDD, so it holds Q low with VDDP off. Thick oxide, because a thin gate held at VDD all through power-down leaks 3 nA/um2 into the channel} 2450 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MRST w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l65 lab=SOLB}
 C {lab_pin.sym} 1180 200 0 0 {name=l66 lab=ISO}
 C {lab_pin.sym} 1220 230 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l68 lab=VSS}
-T {latch reset while ISO is high, so Q stays low after wake-up until the first read} 1250 180 0 0 0.2 0.2 {}
+T {latch reset while ISO is high, so Q stays low after wake-up until the first read; thick oxide like the Q clamp} 1250 180 0 0 0.2 0.2 {}
