@@ -38,8 +38,8 @@ C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CDEC model=cap_cmim w=55.0e-6 l=5
 C {lab_pin.sym} 1200 -130 0 0 {name=l21 lab=VDDP}
 C {lab_pin.sym} 1200 -70 0 0 {name=l22 lab=VSS}
 T {MIM decoupling, about 4.5 pF: carries the first write after wake-up while the header catches up} 1250 -140 0 0 0.2 0.2 {}
-T {Off in power-down. L 0.26 leaks 0.86 nA/um at FF 1.32 V 100 C against 5.4 at L 0.13, and 8 um still lifts HB within 0.2 ns at SS 1.08 V -20 C} -250 -250 0 0 0.2 0.2 {}
+T {Off in power-down. L 0.26 leaks 0.86 nA/um at FF 1.32 V 100 C against 5.4 at L 0.13, and 8 um still lifts HB through VDD/2 within 0.2 ns at SS 1.08 V -20 C} -250 -250 0 0 0.2 0.2 {}
 T {On in power-down. Only sets the fall of HB at entry} -250 110 0 0 0.2 0.2 {}
-T {On in power-down, so its leakage counts only while active. Turns the header off within 2.5 ns at SS -20 C} 430 -250 0 0 0.2 0.2 {}
-T {Thick oxide, off in power-down at 0.016 nA/um. 100 um pulls the header gate (about 0.77 pC) down within 0.8 ns of HDR_OFF at SS -20 C} 430 110 0 0 0.2 0.2 {}
-T {Thick oxide, 0.029 nA/um off at FF 1.32 V 100 C. 500 um brings VDDP to 0.95 VDD 3.6 ns after HDR_OFF at SS 1.08 V -20 C and has about half the on-resistance of a 36 um lv header at every corner} 850 -250 0 0 0.2 0.2 {}
+T {On in power-down, so its leakage counts only while active. Brings HG to 0.9 VDD 2.5 ns after HDR_OFF rises at SS -20 C} 430 -250 0 0 0.2 0.2 {}
+T {Thick oxide, off in power-down at 0.016 nA/um. 100 um pulls the header gate (about 0.77 pC) to 0.1 VDD 0.8 ns after HDR_OFF at SS -20 C} 430 110 0 0 0.2 0.2 {}
+T {Thick oxide, 0.029 nA/um off at FF 1.32 V 100 C. 500 um brings VDDP to 0.95 VDD 3.6 ns after HDR_OFF at SS 1.08 V -20 C and has at most two thirds of the on-resistance of a 36 um lv header at every corner} 850 -250 0 0 0.2 0.2 {}
