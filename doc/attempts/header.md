@@ -29,7 +29,14 @@ In power-down HDR_OFF is high, HB is low and HG is at VDD. The devices that carr
 | Lowest VDDP over VDD under WWL, three writes of the row slice | 0.976 | 0.986 | | wtran deck, FF 1.32 V 100 C |
 | pdcur.ipd_na | 961.4 nA | 781.5 nA | at most 1000 nA | pdcur bench, ff |
 
-The new figures of the wake and wwake benches are from `signoff sim signoff/smiora.toml wake --corner ss` and `signoff sim signoff/smiora.toml wwake --corner ss` on commit 2e38289. The 36 um figures of the wake bench are from the same command on commit 7a3729d. Those of the wwake bench come from the deck that signoff composed for that run, with the old header's subcircuit put back, and the lowest VDDP under WWL was read from both decks' waveforms (the wwake bench does not print it). The row slice's writes at FF were read the same way from the deck of `signoff sim signoff/smiora.toml wtran --corner ff --samples 0 --at vdd=1.32 --at temp=100`, with each header.
+The new figures of the wake and wwake benches are from `signoff sim signoff/smiora.toml wake --corner ss` and `signoff sim signoff/smiora.toml wwake --corner ss` on commit 2e38289. The 36 um figures of the wake bench are from the same command on commit 7a3729d. Those of the wwake bench come from the deck that signoff composed for that run, with the old header's subcircuit put back, and the lowest VDDP under WWL was read from both decks' waveforms (the wwake bench does not print it). The row slice's writes at FF were read the same way from the deck of `signoff sim signoff/smiora.toml wtran --corner ff --samples 0 --at vdd=1.32 --at temp=100`, with each header. The pdcur figures are from `signoff sim signoff/smiora.toml pdcur --corner ff` on commit 2e38289 and from its composed deck with the old header put back.
+
+| Power-down current, FF 1.32 V 100 C | 36 um lv header | This design | Change |
+|---|---|---|---|
+| Macro holding all 0s | 955.8 nA | 746.0 nA | -209.8 nA |
+| Macro holding all 1s | 961.4 nA | 781.5 nA | -179.9 nA |
+
+The all-0s macro fell by what the block deck predicts (209.0 nA), but the all-1s macro fell by 30 nA less. Where those 30 nA go was not found. VDDP now settles near 2 mV instead of about 28 mV, so a data-dependent path from VDD into the periphery may conduct more with VDDP that low.
 
 The on-resistance is that of the header alone at 50 mV from drain to source with its gate at VSS:
 
@@ -43,13 +50,26 @@ The on-resistance is that of the header alone at 50 mV from drain to source with
 | SS 1.08 V 100 C | 81.9 ohm | 47.8 ohm | 0.58 |
 | SS 1.32 V -20 C | 54.7 ohm | 28.7 ohm | 0.52 |
 | FS 1.2 V 27 C | 61.0 ohm | 33.5 ohm | 0.55 |
+| FS 1.08 V 100 C | 74.9 ohm | 43.3 ohm | 0.58 |
 | SF 1.2 V 27 C | 50.6 ohm | 27.9 ohm | 0.55 |
+| SF 1.08 V -20 C | 55.5 ohm | 34.4 ohm | 0.62 |
 
 A thick-oxide header as strong as the old one at small drain voltage would be 250 um at FF and 312 um at SS -20 C. Its saturation current at VDD is still only about 6.3 uA/um against 120 uA/um for the lv PMOS, so the ramp from 0 V, not the on-resistance, sets the width. The function bench, which holds function.vddp_min_ratio (0.960 at ff with the old header), was not run. In the row slice at FF 1.32 V 100 C the droop under WWL fell from 2.4 % to 1.4 % of VDD, so the whole macro should keep a wider margin too, but the function bench is the check.
 
 ## The block deck
 
 Leakage and ramp come from a plain ngspice deck of the header alone with the kit's corner models (cap_bcs at FF, cap_wcs at SS). VDD comes through 1 ohm as in the whole-macro benches. HDR_OFF is driven by a sg13g2_buf_1 on VDDC, the cell that drives it in the sequencer, fed by a sg13g2_buf_2 from a source with a 0.1 ns edge. The periphery is a 1.8 pF capacitor and 130 kohm on VDDP. The capacitor is the charge that the periphery drew through the old header between HDR_OFF falling and ISO falling in the wake bench at SS (1.77 pC over 0.99 V, next to 4.93 pC for the decoupling). The resistor holds VDDP at 28 mV against the old header's leakage, close to the 20 to 31 mV of the settled power-down record. The leakage is the supply current at the operating point with HDR_OFF high, and the ramp is timed from HDR_OFF falling through VDD/2 to VDDP at 0.95 VDD. With the old header the deck gives 2.65 ns where the wake bench gives 2.75 ns, because the periphery's load grows as its gates switch near the top of the ramp.
+
+SS 1.08 V -20 C is the slowest corner for the ramp:
+
+| Corner | 36 um lv | 500 um hv |
+|---|---|---|
+| TT 1.2 V 25 C | 1.72 ns | 1.83 ns |
+| FS 1.08 V 100 C | 2.33 ns | 2.55 ns |
+| SF 1.08 V -20 C | 1.80 ns | 2.28 ns |
+| SS 1.08 V -20 C | 2.65 ns | 3.59 ns |
+
+These corners take the typical MIM capacitor, as the specification's corners do.
 
 In the wake bench with the old header, HDR_OFF falls 0.70 ns after the falling clock edge at SS -20 C and ISO falls 4.96 ns after HDR_OFF, so a block-deck ramp of about 4 ns still leaves room. The rising clock edge, 0.7 ns before ISO falls, pulls VDDP down by about 25 mV as the control's clock tree switches. VDDP at ISO came out about the same as before although the ramp is about 0.9 ns slower (0.981 against 0.978 in the wake bench, and 0.974 against 0.978 at -20 C and 0.979 against 0.973 at 100 C in the row slice of the wwake bench).
 
