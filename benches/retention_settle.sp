@@ -606,7 +606,7 @@ vdd1 vdd1 0 {vdd}
 .ic v(vssl0)=0 v(vssl1)=0
 
 .control
-tran 10n 1m
+tran 100n 1m
 meas tran final0 find v(vssl0) at=1m
 meas tran final1 find v(vssl1) at=1m
 let half_level0 = 0.5 * final0
