@@ -606,9 +606,9 @@ vdd1 vdd1 0 {vdd}
 .ic v(vssl0)=0 v(vssl1)=0
 
 .control
-tran 100n 1m
-meas tran final0 find v(vssl0) at=1m
-meas tran final1 find v(vssl1) at=1m
+tran 0.5u 10m
+meas tran final0 find v(vssl0) at=10m
+meas tran final1 find v(vssl1) at=10m
 let half_level0 = 0.5 * final0
 let half_level1 = 0.5 * final1
 let ninety_level0 = 0.9 * final0
@@ -617,8 +617,8 @@ meas tran half0 when v(vssl0)=$&half_level0 rise=1
 meas tran half1 when v(vssl1)=$&half_level1 rise=1
 meas tran ninety0 when v(vssl0)=$&ninety_level0 rise=1
 meas tran ninety1 when v(vssl1)=$&ninety_level1 rise=1
-meas tran before0 find v(vssl0) at=0.9m
-meas tran before1 find v(vssl1) at=0.9m
+meas tran before0 find v(vssl0) at=9m
+meas tran before1 find v(vssl1) at=9m
 let final_mv = max(final0, final1) * 1e3
 let settle90_us = max(ninety0, ninety1) * 1e6
 let settle50_us = max(half0, half1) * 1e6

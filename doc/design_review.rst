@@ -152,7 +152,7 @@ The write path and the CI budget were revised after the first landing and review
 Third review: the second landing
 --------------------------------
 
-The second landing was reviewed again: the write transient with mismatch seeds other than the project's, blocks at crossings of the specification's ranges that the crossings record had not covered, the power-down current split by consumer, and a review of the plan's new sections (D1 to D6, P1 to P5). "wtran", "wstress", "wwake" and "wm" are the benches of those names in signoff/smiora.toml, and "signoff run" is the CI run named in the README. D4 (the input hold and READY), D6, P2 and P4 (the power-down current) and P5 (the VDDC pin of the drawn macro) are not covered here: they belong to the work on the interface timing, the power-down current and the drawn macro, and no run was made for them.
+The second landing was reviewed again: the write transient with mismatch seeds other than the project's, blocks at crossings of the specification's ranges that the crossings record had not covered, the power-down current split by consumer, and a review of the plan's new sections (D1 to D6, P1 to P5). "wtran", "wstress", "wwake" and "wm" are the benches of those names in signoff/smiora.toml, and "signoff run" is the CI run named in the README. D6, P2 and P4 (the power-down current) are in the next section. D4 (the input hold and READY) and P5 (the VDDC pin of the drawn macro) are not covered here: they belong to the work on the interface timing and the drawn macro, and no run was made for them.
 
 The restore moved under the wordline. R3's fix had the restore follow WWL down, so a cell's write of 0 was decided once WWL was already off, by the restore alone (D1). The row assist now restores VDDCELL while WWL is still up: WAS falls five delay cells after WWL rises and WWL three cells after that, so every cell written 1 is past its trip before the restore, and L2 lifts QB of every cell written 0 while A2 still holds its Q low. The restore rows keep R3's intent with the sign turned: VDDCELL back at 0.9 VDD at least 0.2 ns before WWL falls (wtran_restore_lead), and WWL down at least 1 ns before the falling edge (wtran_wwl_lead).
 
@@ -195,3 +195,37 @@ The restore moved under the wordline. R3's fix had the restore follow WWL down, 
      - high
      - A fixed kick fraction of about 0.2 VDDP, bounded by the capacitor ratio, and the write of 1 closed by A2 at 0.8 um and a deeper, earlier droop rather than more kick.
      - wstress and wtran as in D1 and D2. signoff run: WWL peaks at 1.280 to 1.315 V at SS and SF 1.08 V -20 C, and every write completes under it; 1.584 V at most over the whole range.
+
+Power-down state
+----------------
+
+D6, P2 and P4 of the third review were taken up with the power-down current. The power-down state is now designed consumer by consumer, and the power-down bench (pdcur) splits its supply by consumer through a variant of the top level, smiora_split, in which each consumer's supply or return is a pin of its own; the bench joins the pins again and ngspice's probes measure each join, so the parts add up to the macro's supply current within 0.0001 %. The retention level is what the asleep array settles to against its own leakage (retention, an operating point of the 16 rows with their assists, write drivers and retention block), and the hold margin is taken at a bound of that level (hnm_ret). "signoff run" is the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 28 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D6
+     - The power-down current cannot reach the 400 nA stretch by lowering the array supply alone.
+     - high
+     - Each consumer designed to its budget. The latches run at a raised ground: D1 and D2 return to VSSL, a thick-oxide footer holds it at ground while awake, and in power-down an NMOS and a PMOS diode of 0.3 um set it where the array's leakage meets them. WBL is held at VSSL, the write driver's pull-down returns to VSSL and its pull-up is switched off by HDR_OFF, and the row assists' sink returns to VSSL (doc/failures/retention-wbl-drain.md, retention-level-cold.md). The ISO driver is our own (sm_isodrv) with a thick-oxide pull-down, and the wordline, Q and sense-latch clamps, whose gates sit at VDD through power-down, are thick-oxide.
+     - pdcur at ff with its split, and at tt (printed). PD_RESULT
+   * - P2
+     - 40 nA for the read stacks cannot be met while the precharge holds RBL at VDD.
+     - high
+     - E1 and the precharge row move to VDDP, so in power-down RBL, N and the stack's supply all follow the collapsed rail and nothing of the read path is fed from VDD. The cell gets its own latch ground, VSSL, apart from E4's VSS, which changes its schematic and the drawn array (a VSSL strap on Metal5 over each tap column, doc/layout.md).
+     - pdcur's read stacks and precharge row, drawn from VDDP: P2_RESULT. The drawn array passes DRC and LVS with the new net (sm_array, signoff run), and the read rows hold: ACCESS_RESULT.
+   * - P4
+     - Only a thick-oxide header meets 50 nA.
+     - medium
+     - MHDR is an sg13_hv_pmos of 500 um at L 0.4, driven by a thick-oxide pull-down of 100 um and an lv pull-up at L 0.26 (doc/attempts/header.md). Its on-resistance is 0.52 to 0.67 of the old lv header's.
+     - pdcur's header figure and the wake rows. P4_RESULT
+
+The retention level and the hold margin there. The level of the asleep array is found at an operating point at every corner, the higher of all 0 and all 1. The hold margin is taken on one cell whose latches' ground and WBL sit at 250 mV, which the rows retention_level_fs and retention_level_sf hold the settled level under, so hnm_ret's 100 mismatch samples cost a cell's butterfly each rather than an operating point of the whole array. RET_RESULT
+
+The levels while they move. The sequencer's withdrawn requests at E1 and E2 and a reset while asleep never switch the header or the footer (seqbench's cases, doc/seqbench.md), so VSSL and WBL do not move in them. At entry VSSL rises from ground to the retention level over microseconds (the retention settling record, doc/records.md), and WBL with it, while VDDP decays from VDD, so WBL, the only p+ region that follows VSSL, never stands more than the level above its well. At wake-up the footer closes at the edge that releases the header, and VSSL is back at ground before VDDP reaches 0.95 VDD (wwake, the first write after wake-up). Nothing is boosted in power-down, and every lv device sits between VDD and VSS.

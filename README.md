@@ -2,7 +2,7 @@
 
 Smiora is a 256-bit SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits. It is a scratchpad for an accelerator core that sleeps most of the time, so it reads in 2.215 ns at SS 1.08 V -20 C with a 100 MHz clock (the CI run under Results), keeps its data in a power-down that switches its periphery off, and wakes within two clock cycles.
 
-The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRAM Design for Nanoscale CMOS" (S. Tavva, section 3.1). A cross-coupled pair stores the bit, a single NMOS (A2) writes it from WBL, and a separate three-transistor stack reads it onto RBL. The extra PMOS E1 holds the stack's middle node at VDD whenever the row is idle, so idle cells put almost no leakage on the read bitline. Around the array the periphery is plain static CMOS on a gated rail VDDP, which a PMOS header switches off in power-down while the array keeps VDD.
+The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRAM Design for Nanoscale CMOS" (S. Tavva, section 3.1). A cross-coupled pair stores the bit, a single NMOS (A2) writes it from WBL, and a separate three-transistor stack reads it onto RBL. The extra PMOS E1 holds the stack's middle node at the periphery rail whenever the row is idle, so idle cells put almost no leakage on the read bitline. Around the array the periphery is plain static CMOS on a gated rail VDDP, which a thick-oxide PMOS header switches off in power-down. The read stacks and the precharge go down with it, while the cells' latches keep VDD and their own ground VSSL rises to a retention level of about 0.2 V, where they leak about half as much.
 
 ```
         A[3:0] D[15:0] WE EN CLK                          SLEEP RST_N
@@ -122,7 +122,7 @@ Not met: the sum is 294.8 minutes against 180, the function run at ss took 42.1 
 | READY | out | High when the next rising edge accepts an access |
 | ASLEEP | out | High once the periphery is switched off. CLK may stop only while READY or ASLEEP is high |
 | RST_N | in | Asynchronous reset into the asleep state |
-| VDD | supply | Array, row assists, precharge, clamps and the header |
+| VDD | supply | Cells' latches through the row assists, the retention block, the ISO driver and the header |
 | VDDC | supply | Sequencer, joined to VDD at the macro's boundary and fed apart in the benches |
 | VSS | ground | |
 
@@ -133,6 +133,8 @@ An access takes one cycle. While CLK is low the input latches are open, the addr
 A write is one self-timed pulse that starts at the rising edge and is timed by a chain of twelve sg13g2_dlygate4sd1 delay cells. WAS of the written row rises first, and its row assist droops VDDCELL to a level that a PMOS diode from VDD and an NMOS diode to ground hold between them, about 0.41 V at SS 1.08 V -20 C. L1 and L2 sit in the row's own n-well on VDDCELL, so QB of a cell holding 1 follows the supply down before anything else moves. Four delay cells later WWL rises, and sm_wwlboost lifts it above VDDP by kicking the rail of the WWL drivers through a MIM capacitor. The capacitor's ratio to the rail's load bounds the kick at about 0.2 VDDP, so WWL reaches about 1.3 V at SS and SF 1.08 V -20 C and no lv device sees more than 1.6 V anywhere in the specification's ranges, with no clamp. A2 then forces Q against a latch running from under half a volt. Five delay cells after WWL rises, WAS falls and the row assist restores VDDCELL while WWL is still up, so L2 lifts QB of every cell written 0 while A2 still holds its Q low; WWL falls three delay cells later, at least 1 ns before the falling edge at SS 1.08 V, with every cell of the row on its written side. The input latches reopen only after every wordline of the access is down, so WBL and the predecoders never move under a wordline.
 
 Power-down follows the sequencer's handshake. The edge that samples SLEEP high drops READY, ISO rises half a cycle after the next edge and clamps the wordlines, the assist selects and Q, and the edge after that switches the header off and raises ASLEEP. Wake-up is sampled on a falling edge, which releases the header and raises READY. ISO falls at the next rising edge, which also accepts the first access.
+
+In power-down only the cells' latches stay powered. The header is a thick-oxide PMOS, so the collapsed VDDP takes about 15 nA, and the read stacks, the precharge and every write driver sit on that rail with it. The latches' ground VSSL is apart from the read stack's VSS: while awake a thick-oxide footer holds it at ground, and in power-down the footer opens and VSSL rises until the array's own leakage meets two small diodes, an NMOS and a PMOS, at 0.20 to 0.29 V over the corners. Every WBL is held at the same level and its driver's pull-up is switched off, so A2 of a stored 1 sees a negative gate-source voltage. Wake-up closes the footer at the same falling edge that releases the header, so VSSL is back at ground well before the first access. The ISO driver and the wordline, Q and latch clamps are thick-oxide where their gates sit at VDD all through power-down.
 
 ## Tools
 

@@ -108,7 +108,7 @@ The sequencer starts asleep after reset, with the header off, the clamps on and 
 |---|---|
 | E0, rising, samples SLEEP high | READY falls. An access accepted at E0 completes |
 | Falling edge after E1 | ISO rises: wordlines, Q and the precharge gate are clamped, and Q goes low |
-| E2, rising | HDR_OFF and ASLEEP rise. The array keeps VDD |
+| E2, rising | HDR_OFF and ASLEEP rise. The latches keep VDD and their ground rises to the retention level |
 
 | Edge | Wake-up |
 |---|---|

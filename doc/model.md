@@ -1,6 +1,6 @@
 # Real-number model
 
-rtl/smiora_model.sv is a SystemVerilog model of the whole macro with the ports of the transistor macro. It contains the sequencer's own RTL, so READY, ASLEEP and the power-down handshake are exactly those of sm_seq. A write stores D at the rising edge that accepts it, and the words survive power-down because the array stays on VDD. A read moves each Q bit that changes after the delay of the stages that move it, Q is held low while ISO is high, and a read that ISO overtakes never reaches Q.
+rtl/smiora_model.sv is a SystemVerilog model of the whole macro with the ports of the transistor macro. It contains the sequencer's own RTL, so READY, ASLEEP and the power-down handshake are exactly those of sm_seq. A write stores D at the rising edge that accepts it, and the words survive power-down because the cells' latches stay on VDD, between VDDCELL and their own ground VSSL, which rises to the retention level. A read moves each Q bit that changes after the delay of the stages that move it, Q is held low while ISO is high, and a read that ISO overtakes never reaches Q.
 
 ## Read timing
 
