@@ -89,10 +89,12 @@ def rowdec():
     # The clamps hold every wordline and assist select low on VDD's side while VDDP is off or ramping.
     # Their gates sit at VDD all through power-down, where a thin oxide leaks 3 nA/um2, so they are
     # thick-oxide devices.
+    # RWL's clamp is the widest: its decoder follows VDDP up at wake-up. WWL's and WAS's stay narrow,
+    # because they slow the first write after wake-up.
     lines.append("* wordline clamps, gated by ISO")
     for row in range(WORDS):
-        for net in ("RWL", "WWL", "WAS"):
-            lines.append(f"xcl_{net.lower()}{row} {net}{row} ISO VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1")
+        for net, width in (("RWL", 2), ("WWL", 0.5), ("WAS", 0.5)):
+            lines.append(f"xcl_{net.lower()}{row} {net}{row} ISO VSS VSS sg13_hv_nmos w={width}u l=0.45u ng=1 m=1")
     lines.append("")
 
     # The WWL decoders run from the boosted rail, so an unselected driver's gate rises with it.

@@ -117,15 +117,37 @@ The sequencer starts asleep after reset, with the header off, the clamps on and 
 
 A request withdrawn at E1 or E2 returns to active without switching the header. Q stays low after wake-up until the first read.
 
-From the CI run, except the two records:
+In power-down the periphery rail VDDP collapses behind a thick-oxide header, and the read stacks, the precharge row and the write drivers go down with it. The cells' latches keep VDD through their row assists, and their own ground VSSL, which a thick-oxide footer holds at VSS while the macro is awake, rises to a retention level that two small diodes set against the array's own leakage. Every WBL is held at that level. The footer closes at the same falling edge that releases the header, so the latches are back on ground before the first access.
+
+From the CI run, except the records:
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
-| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | 1.273 cycles | at most 2 | ss | extracted |
+| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | WAKE_CYCLES cycles | at most 2 | ss | extracted |
 | The same with SLEEP falling just after a falling edge | 1.788 cycles | | ss | extracted, record outside CI on the design of the second landing (doc/records.md) |
-| VDDP over VDD when ISO falls | 0.978 | at least 0.95 (project row) | ss | extracted |
-| Power-down current, array, header and gated periphery | 961.4 nA | at most 1000 (stretch 400) | ff | extracted |
-| The same after 40 us, larger pattern, on the design of the second landing | 909.8 nA (909.6 nA in that landing's 1 us bench) | | ff | extracted, record outside CI (doc/records.md) |
+| VDDP over VDD when ISO falls | WAKE_ISO | at least 0.95 (project row) | ss | extracted |
+| Power-down current, array, header and gated periphery, the worse stored pattern | PD_FF nA | at most 1000 (stretch 400) | ff | extracted |
+| The same at the typical corner | PD_TT nA | | tt | extracted |
+| The same after 40 us, entered through the sequencer | PD_SETTLED | | ff | extracted, record outside CI (doc/records.md) |
+
+The power-down current by consumer, the worse of all 0s and all 1s for each (pdcur, CI run):
+
+| Consumer | FF 1.32 V 100 C (nA) | TT 1.2 V 25 C (nA) | Budget at ff (nA) |
+|---|---|---|---|
+| Cells' latches through VDDCELL at the retention level, with A2 | SPLIT_LATCHES | 180 |
+| Header and its drivers, feeding all of the collapsed VDDP | SPLIT_HEADER | 50 |
+| Read stacks and precharge row, drawn from VDDP (part of the header's figure) | SPLIT_ARRAY | 85 |
+| Row assists' own sink | SPLIT_ASSIST | 15 |
+| ISO driver and the thin-oxide gates it holds | SPLIT_ISO | 10 |
+| Retention block's footer driver | SPLIT_RETENTION | 10 (from the unallotted 60) |
+
+The retention level is the latches' ground of the asleep array at an operating point, the higher of all 0s and all 1s (retention bench, CI run), and the hold margin is that of a cell whose ground and WBL sit at 250 mV, above every settled level at FS and SF (hnm_ret, 100 mismatch samples):
+
+| Corner | Retention level | Hold margin at 250 mV, mean minus 6 sigma |
+|---|---|---|
+RET_TABLE
+
+From the footer's release, the level takes RET_SETTLE_FF at FF 1.32 V 100 C and RET_SETTLE_SS at SS 1.08 V -20 C to come within 10 % of where it ends (record outside CI, doc/records.md). The data does not depend on the level being settled, since the latches hold at any level between ground and it.
 
 The wake-up from a discharged VDDP at SS (extracted, `make plot-wake` on the design of commit bf6d1be):
 
