@@ -49,3 +49,17 @@ Two figures of the project's own write rows, which hold them at SS and SF 1.08 V
 - A storage node of a cell written 1 rises up to 0.344 V above its well during the droop at FF 1.32 V 100 C with worst-case RC, and 0.307 to 0.310 V at the 1.32 V cold points, against the 0.3 V of wtran_above_well. At 1.32 V the bounded boost still lifts WWL to about 1.55 V, so A2 passes about 1 V to Q while the droop holds VDDCELL near 0.6 V. It stays under the 0.4 V that wstress_well holds over the whole range for the cell's well.
 
 The CI rows run these benches at the corners and temperatures that the specification locks; the records were run once each, on the eight cores of the shared machine, and their CPU time was not recorded.
+
+## The write transient on the power-down design
+
+The power-down state moved the cells' latches onto their own ground VSSL behind a footer, the write drivers' pull-down onto the same ground and their pull-up behind a sleep switch, the header to a thick-oxide device and the wordline clamps to thick-oxide ones. wtran was run again at the five crossings with the same command, on commit 22e6fa3:
+
+| Figure | ff_low | ff_worst_rc | ss_high_cold | tt_high_cold | ff_high_cold |
+|---|---|---|---|---|---|
+| Smallest Q - QB on the written side as WWL falls (over VDD) | 0.910 | 0.897 | 0.922 | 0.932 | 0.911 |
+| Bits written and read back | 48 | 48 | 48 | 48 | 48 |
+| VDDCELL back at 0.9 VDD before WWL falls (ns) | 0.177 | 0.101 | 0.166 | 0.165 | 0.109 |
+| Storage node above its well (V) | 0.262 | 0.357 | 0.314 | 0.316 | 0.317 |
+| Storage node below ground (V) | 0.198 | 0.199 | 0.236 | 0.213 | 0.238 |
+
+Every write still lands and reads back. The two figures listed in signoff/pending move by less than 0.015 V and 0.005 ns, except the rise above the well at ff_worst_rc, 0.357 V against 0.344 V, which stays under wstress_well's 0.4 V.

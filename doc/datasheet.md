@@ -123,31 +123,35 @@ From the CI run, except the records:
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
-| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | WAKE_CYCLES cycles | at most 2 | ss | extracted |
+| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | 1.236 cycles | at most 2 | ss | extracted |
 | The same with SLEEP falling just after a falling edge | 1.788 cycles | | ss | extracted, record outside CI on the design of the second landing (doc/records.md) |
-| VDDP over VDD when ISO falls | WAKE_ISO | at least 0.95 (project row) | ss | extracted |
-| Power-down current, array, header and gated periphery, the worse stored pattern | PD_FF nA | at most 1000 (stretch 400) | ff | extracted |
-| The same at the typical corner | PD_TT nA | | tt | extracted |
-| The same after 40 us, entered through the sequencer | PD_SETTLED | | ff | extracted, record outside CI (doc/records.md) |
+| VDDP over VDD when ISO falls | 0.978 | at least 0.95 (project row) | ss | extracted |
+| Power-down current, array, header and gated periphery, the worse stored pattern | 192.6 nA | at most 1000 (stretch 400) | ff | extracted |
+| The same at the typical corner | 5.38 nA | | tt | extracted |
+| The same after 40 us, entered through the sequencer | 192.8 nA | | ff | extracted, record outside CI (doc/records.md) |
 
 The power-down current by consumer, the worse of all 0s and all 1s for each (pdcur, CI run):
 
 | Consumer | FF 1.32 V 100 C (nA) | TT 1.2 V 25 C (nA) | Budget at ff (nA) |
 |---|---|---|---|
-| Cells' latches through VDDCELL at the retention level, with A2 | SPLIT_LATCHES | 180 |
-| Header and its drivers, feeding all of the collapsed VDDP | SPLIT_HEADER | 50 |
-| Read stacks and precharge row, drawn from VDDP (part of the header's figure) | SPLIT_ARRAY | 85 |
-| Row assists' own sink | SPLIT_ASSIST | 15 |
-| ISO driver and the thin-oxide gates it holds | SPLIT_ISO | 10 |
-| Retention block's footer driver | SPLIT_RETENTION | 10 (from the unallotted 60) |
+| Cells' latches through VDDCELL at the retention level, with A2 | 157.4 | 4.98 | 180 |
+| Header and its drivers, feeding all of the collapsed VDDP | 23.5 | 0.134 | 50 |
+| Read stacks and precharge row, drawn from VDDP (part of the header's figure) | 2.13 | 0.001 | 85 |
+| Row assists' own sink | 0.41 | 0.001 | 15 |
+| ISO driver and the thin-oxide gates it holds | 7.30 | 0.240 | 10 |
+| Retention block's footer driver | 3.98 | 0.027 | 10 (from the unallotted 60) |
 
 The retention level is the latches' ground of the asleep array at an operating point, the higher of all 0s and all 1s (retention bench, CI run), and the hold margin is that of a cell whose ground and WBL sit at 250 mV, above every settled level at FS and SF (hnm_ret, 100 mismatch samples):
 
 | Corner | Retention level | Hold margin at 250 mV, mean minus 6 sigma |
 |---|---|---|
-RET_TABLE
+| FF 1.32 V 100 C | 228.1 mV | |
+| FS 1.08 V 100 C | 225.8 mV | 236.4 mV (mean 320.9, sigma 14.1) |
+| SF 1.08 V -20 C | 222.9 mV | 268.2 mV (mean 335.4, sigma 11.2) |
+| SS 1.08 V -20 C | 289.1 mV | |
+| TT 1.2 V 25 C | 214.6 mV | |
 
-From the footer's release, the level takes RET_SETTLE_FF at FF 1.32 V 100 C and RET_SETTLE_SS at SS 1.08 V -20 C to come within 10 % of where it ends (record outside CI, doc/records.md). The data does not depend on the level being settled, since the latches hold at any level between ground and it.
+From the footer's release, the level takes 2.4 us at FF 1.32 V 100 C and 3.1 ms at SS 1.08 V -20 C to come within 10 % of where it ends (record outside CI, doc/records.md). The data does not depend on the level being settled, since the latches hold at any level between ground and it.
 
 The wake-up from a discharged VDDP at SS (extracted, `make plot-wake` on the design of commit bf6d1be):
 
@@ -161,8 +165,8 @@ The wake-up from a discharged VDDP at SS (extracted, `make plot-wake` on the des
 | Read noise margin, mean minus 6 sigma, 100 samples | 257.4 mV (mean 368.4 mV, sigma 18.5 mV) | at least 80 mV | fs | schematic |
 | Write margin, mean minus 6 sigma, 100 samples | 419.9 mV (mean 594.7 mV, sigma 29.1 mV) | at least 50 mV | sf | schematic |
 | Read current over the leakage of 15 idle cells on one RBL | 18440 | at least 100 | ff | extracted |
-| Power-down current | 961.4 nA | at most 1000 nA (stretch 400 nA) | ff | extracted |
-| Wake-up | 1.273 cycles | at most 2 cycles | ss | extracted |
+| Power-down current | 192.6 nA | at most 1000 nA (stretch 400 nA) | ff | extracted |
+| Wake-up | 1.236 cycles | at most 2 cycles | ss | extracted |
 | Active power, reads and writes alternating at 100 MHz | 256.7 uW | at most 500 uW | tt | extracted |
 | Function: unique row patterns, their inverse, power-down and wake-up | 768 bits at every corner | 768 bits | every corner | extracted |
 | Lowest VDDP while a WWL is high, over VDD | 0.960 to 0.982 (lowest at ff) | at least 0.95 (project row) | every corner | extracted |
@@ -200,4 +204,4 @@ The lower left corner of the drawn array (`make layout-plot`) and the routed seq
 
 ## Open items
 
-Each item that is not met or not built is listed with its reason in signoff/pending. At this landing they are the CPU time of the sign-off (over its budget), the unknown tracking of the write transient by the write margin, the Q pulse inside a read of 0 described above, and two figures of the write that the crossings record misses at fast or 1.32 V corners: the restore's lead before WWL falls and a storage node's rise above its well during the droop (doc/crossings.md). The power-down current, 961.4 nA at FF 1.32 V 100 C, is within 4 % of its 1000 nA limit.
+Each item that is not met or not built is listed with its reason in signoff/pending. At this landing they are the CPU time of the sign-off (over its budget), the unknown tracking of the write transient by the write margin, the Q pulse inside a read of 0 described above, and two figures of the write that the crossings record misses at fast or 1.32 V corners: the restore's lead before WWL falls and a storage node's rise above its well during the droop (doc/crossings.md).

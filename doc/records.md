@@ -1,22 +1,29 @@
 # Records outside CI
 
-These runs are too long for CI, or cover a case that CI's benches do not. Each was run once, with the command beside it; the benches and their rows are in signoff/records/outside_ci.toml. The settled power-down current, the entry current and the late wake-up were run on the design of the second landing (header 36 um) and not again after the write path changed (A2, the row assist, the boost capacitor and Q's load); the write transient with fresh seeds was run on the design of this landing.
+These runs are too long for CI, or cover a case that CI's benches do not. Each was run once, with the command beside it; the benches and their rows are in signoff/records/outside_ci.toml. The settled power-down current, the entry current and the retention level's settling were run on the power-down design of this landing (commit 411a58b for the first two, 22e6fa3 for the last). The late wake-up was run on the design of the second landing and not again after the write path and the power-down state changed; the write transient and the margins with fresh seeds were run on the write path of the previous landing.
 
 ## Settled power-down current
 
 `make pdcur-settled`, that is `signoff sim signoff/records/outside_ci.toml pdcur_settled --corner ff` (FF 1.32 V 100 C, nominal).
 
-Both macros of the power-down bench (one holding all 0s, one all 1s) are woken from reset with VDDP charged, enter power-down through the sequencer with CLK running, and CLK stops once ASLEEP is up. The run lasts 40 us, and the current is the mean of the last 200 ns, as in CI's pdcur bench.
+Both macros of the power-down bench (one holding all 0s, one all 1s) are woken from reset with VDDP charged, enter power-down through the sequencer with CLK running, and CLK stops once ASLEEP is up. The run lasts 40 us, and the current is the mean of the last 200 ns, split by consumer as in CI's pdcur bench.
 
 | Figure | Settled run | CI's pdcur bench (1 us from a discharged VDDP) |
 |---|---|---|
-| Power-down current, all 0s | 909.8 nA | 909.6 nA |
-| Power-down current, all 1s | 876.3 nA | 881.9 nA |
-| VDDP at the end, all 0s / all 1s | 20.4 mV / 30.8 mV | |
+| Power-down current, all 0s | 192.76 nA | 192.61 nA |
+| Power-down current, all 1s | 191.05 nA | 190.90 nA |
+| Cells' latches, the worse pattern | 157.49 nA | 157.44 nA |
+| Header and its drivers | 23.54 nA | 23.48 nA |
+| Read stacks and precharge row, from VDDP | 2.19 nA | 2.13 nA |
+| ISO driver | 7.33 nA | 7.30 nA |
+| Retention block | 3.98 nA | 3.98 nA |
+| Row assists' own | 0.41 nA | 0.41 nA |
+| Latches' ground, all 0s / all 1s | 221.0 mV / 228.2 mV | 221.1 mV / 228.2 mV |
+| VDDP at the end, all 0s / all 1s | 1.56 mV / 1.60 mV | |
 | VDDP drift over the last microsecond | below 1 mV/us (0 to the printed precision) | |
 | ASLEEP over VDD at the end | 1.000 | |
 
-The CI figure is within 0.02 % of the settled one for the larger pattern (all 0s), so the 1 us bench reads the settled current, and it stays as CI's row. The CI figure is from `signoff sim signoff/smiora.toml pdcur --corner ff` on the same design. The settled run took 1382 s of ngspice analysis time.
+The CI figure is within 0.08 % of the settled one, so the 1 us bench reads the settled current, and it stays as CI's row. The CI figures are from `signoff sim signoff/smiora.toml pdcur --corner ff` on the same design. The settled run took 1479 s of ngspice analysis time.
 
 ## Current during power-down entry
 
@@ -24,10 +31,26 @@ The same run measures the supply current of each macro from the edge that sample
 
 | Figure | Value |
 |---|---|
-| Mean current over the entry, larger macro | 90.2 uA |
-| Peak current during the entry | 1.287 mA |
+| Mean current over the entry, larger macro | 115.4 uA |
+| Peak current during the entry | 1.756 mA |
 
-The bench prints the two figures only; which event sets the peak was not examined. The entry has no access, so both come from the clocked control, the sequencer, the clamps and the header.
+The bench prints the two figures only; which event sets the peak was not examined. The entry has no access, so both come from the clocked control, the sequencer, the clamps, the header's gate (about 0.77 pC now) and the footer's.
+
+## Retention level settling
+
+`make retention-settle`, that is `signoff sim signoff/records/outside_ci.toml retention_settle --corner ff,ss` (nominal).
+
+The retention deck's two arrays (all 0s and all 1s, each with its row assists, write drivers and retention block, VDDP collapsed) start awake with VSSL at ground, and HDR_OFF rises from a kit buffer at 10 ns. The run lasts 10 ms in steps of at most 0.5 us, and took 2521 s (ff) and 2411 s (ss) of ngspice analysis time.
+
+| Figure | FF 1.32 V 100 C | SS 1.08 V -20 C |
+|---|---|---|
+| Level at 10 ms, all 0s / all 1s | 221.0 mV / 228.1 mV | 289.0 mV / 267.0 mV |
+| Half the final level reached, the slower pattern | 0.96 us | 1.25 ms |
+| 90 % of the final level reached, the slower pattern | 2.38 us | 3.08 ms |
+| Movement over the last millisecond | below 0.001 mV | 0.028 mV |
+| CI's retention bench, operating point, all 0s / all 1s | 221.0 mV / 228.1 mV | 289.1 mV / 267.2 mV |
+
+The level the transient ends at is the one the CI's retention bench finds at an operating point, so that bench reads the settled level. At SS -20 C the array leaks about half a nanoampere, so VSSL takes milliseconds to rise; the cells hold at every level on the way, since their ground only rises.
 
 ## Wake-up with SLEEP falling just after a falling edge
 
