@@ -29,7 +29,7 @@ vsleep sleep_source 0 pwl(0 {vdd} 6n {vdd} 6.1n 0)
 rsleep sleep_source sleep_in 100
 xbuf_sleep sleep sleep_in vdrive 0 sg13g2_buf_2
 xseq clk rst_n sleep ready asleep iso0 hdr_off vddc 0 sm_seq
-xisobuf iso iso0 vdd 0 sg13g2_buf_4
+xisobuf iso0 iso vdd 0 sm_isodrv
 xcw_iso iso 0 cparasitic c=60f
 
 * reads: row 15 at R1 (15 ns), row 14 at 25 ns, row 15 at 35 ns
@@ -47,7 +47,8 @@ xbuf_d d 0 vdrive 0 sg13g2_buf_2
 
 * periphery on VDDP behind the header
 xheader hdr_off vddp vdd 0 sm_header
-xctrl clk en we a0 a1 a2 a3 d d d d d d d d d d d d d d d d ready iso
+xretention hdr_off vssl vdd 0 sm_retention
+xctrl clk en we a0 a1 a2 a3 d d d d d d d d d d d d d d d d ready iso0
 + al0 al0b al1 al1b al2 al2b al3 al3b
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
 + rden wren waen pcreq len vddp 0 sm_ctrl
@@ -58,42 +59,41 @@ xrowdec al0 al0b al1 al1b al2 al2b al3 al3b rden wren waen iso
 + vddp 0 sm_rowdec
 
 * row assists and write drivers
-xassist0 was0 vddcell0 vdd 0 sm_rowassist
-xassist1 was1 vddcell1 vdd 0 sm_rowassist
-xassist2 was2 vddcell2 vdd 0 sm_rowassist
-xassist3 was3 vddcell3 vdd 0 sm_rowassist
-xassist4 was4 vddcell4 vdd 0 sm_rowassist
-xassist5 was5 vddcell5 vdd 0 sm_rowassist
-xassist6 was6 vddcell6 vdd 0 sm_rowassist
-xassist7 was7 vddcell7 vdd 0 sm_rowassist
-xassist8 was8 vddcell8 vdd 0 sm_rowassist
-xassist9 was9 vddcell9 vdd 0 sm_rowassist
-xassist10 was10 vddcell10 vdd 0 sm_rowassist
-xassist11 was11 vddcell11 vdd 0 sm_rowassist
-xassist12 was12 vddcell12 vdd 0 sm_rowassist
-xassist13 was13 vddcell13 vdd 0 sm_rowassist
-xassist14 was14 vddcell14 vdd 0 sm_rowassist
-xassist15 was15 vddcell15 vdd 0 sm_rowassist
-xwdrv0 dl0 wbl0 vddp 0 sm_wdrv
-xwdrv1 dl1 wbl1 vddp 0 sm_wdrv
-xwdrv2 dl2 wbl2 vddp 0 sm_wdrv
-xwdrv3 dl3 wbl3 vddp 0 sm_wdrv
-xwdrv4 dl4 wbl4 vddp 0 sm_wdrv
-xwdrv5 dl5 wbl5 vddp 0 sm_wdrv
-xwdrv6 dl6 wbl6 vddp 0 sm_wdrv
-xwdrv7 dl7 wbl7 vddp 0 sm_wdrv
-xwdrv8 dl8 wbl8 vddp 0 sm_wdrv
-xwdrv9 dl9 wbl9 vddp 0 sm_wdrv
-xwdrv10 dl10 wbl10 vddp 0 sm_wdrv
-xwdrv11 dl11 wbl11 vddp 0 sm_wdrv
-xwdrv12 dl12 wbl12 vddp 0 sm_wdrv
-xwdrv13 dl13 wbl13 vddp 0 sm_wdrv
-xwdrv14 dl14 wbl14 vddp 0 sm_wdrv
-xwdrv15 dl15 wbl15 vddp 0 sm_wdrv
+xassist0 was0 vddcell0 vdd vssl 0 sm_rowassist
+xassist1 was1 vddcell1 vdd vssl 0 sm_rowassist
+xassist2 was2 vddcell2 vdd vssl 0 sm_rowassist
+xassist3 was3 vddcell3 vdd vssl 0 sm_rowassist
+xassist4 was4 vddcell4 vdd vssl 0 sm_rowassist
+xassist5 was5 vddcell5 vdd vssl 0 sm_rowassist
+xassist6 was6 vddcell6 vdd vssl 0 sm_rowassist
+xassist7 was7 vddcell7 vdd vssl 0 sm_rowassist
+xassist8 was8 vddcell8 vdd vssl 0 sm_rowassist
+xassist9 was9 vddcell9 vdd vssl 0 sm_rowassist
+xassist10 was10 vddcell10 vdd vssl 0 sm_rowassist
+xassist11 was11 vddcell11 vdd vssl 0 sm_rowassist
+xassist12 was12 vddcell12 vdd vssl 0 sm_rowassist
+xassist13 was13 vddcell13 vdd vssl 0 sm_rowassist
+xassist14 was14 vddcell14 vdd vssl 0 sm_rowassist
+xassist15 was15 vddcell15 vdd vssl 0 sm_rowassist
+xwdrv0 dl0 hdr_off wbl0 vddp vssl 0 sm_wdrv
+xwdrv1 dl1 hdr_off wbl1 vddp vssl 0 sm_wdrv
+xwdrv2 dl2 hdr_off wbl2 vddp vssl 0 sm_wdrv
+xwdrv3 dl3 hdr_off wbl3 vddp vssl 0 sm_wdrv
+xwdrv4 dl4 hdr_off wbl4 vddp vssl 0 sm_wdrv
+xwdrv5 dl5 hdr_off wbl5 vddp vssl 0 sm_wdrv
+xwdrv6 dl6 hdr_off wbl6 vddp vssl 0 sm_wdrv
+xwdrv7 dl7 hdr_off wbl7 vddp vssl 0 sm_wdrv
+xwdrv8 dl8 hdr_off wbl8 vddp vssl 0 sm_wdrv
+xwdrv9 dl9 hdr_off wbl9 vddp vssl 0 sm_wdrv
+xwdrv10 dl10 hdr_off wbl10 vddp vssl 0 sm_wdrv
+xwdrv11 dl11 hdr_off wbl11 vddp vssl 0 sm_wdrv
+xwdrv12 dl12 hdr_off wbl12 vddp vssl 0 sm_wdrv
+xwdrv13 dl13 hdr_off wbl13 vddp vssl 0 sm_wdrv
+xwdrv14 dl14 hdr_off wbl14 vddp vssl 0 sm_wdrv
+xwdrv15 dl15 hdr_off wbl15 vddp vssl 0 sm_wdrv
 
 * row 15 and column 15 of the array. The other bitlines sit at VDD, where their precharge holds
-* them once VDDP is up. E1 and the precharge are on VDDP, and VSSL is grounded because the
-* retention footer that holds it there in an awake macro is not in this block.
+* them once VDDP is up. E1 and the precharge are on VDDP, and VSSL comes from the retention block.
 xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vddcell0 vddcell1 vddcell2 vddcell3 vddcell4 vddcell5 vddcell6 vddcell7
@@ -101,7 +101,7 @@ xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rbl15
 + so0 so1 so2 so3 so4 so5 so6 so7 so8 so9 so10 so11 so12 so13 so14 so15
-+ pcreq iso vddp 0 0 sm_array_cut
++ pcreq iso vddp vssl 0 sm_array_cut
 
 * sense: the latch enable sees all 16 columns
 xsense0 vdd len iso so0 q0 vddp 0 sm_sense

@@ -580,7 +580,7 @@ def ratio_deck():
     for row in range(WORDS):
         lines.append(f"rwwl{row} wwl{row} 0 {SOURCE_OHMS}")
         lines.append(f"rwas{row} was{row} 0 {SOURCE_OHMS}")
-        lines.append(f"xassist{row} was{row} vddcell{row} vdd 0 sm_rowassist")
+        lines.append(f"xassist{row} was{row} vddcell{row} vdd 0 0 sm_rowassist")
     lines.append("")
     # The sources on RBL stand where the sense stage would trip: the current into each is the measurement.
     lines.append("* RBL held at the sense trip, WBL low, precharge off, keepers off")

@@ -28,6 +28,8 @@ CELLS = [
     "build/xschem/sm_wdrv.spice",
     "build/xschem/sm_sense.spice",
     "build/xschem/sm_header.spice",
+    "build/xschem/sm_retention.spice",
+    "build/xschem/sm_isodrv.spice",
     "build/xschem/sm_wwlboost.spice",
 ]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
