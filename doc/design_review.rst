@@ -214,18 +214,20 @@ D6, P2 and P4 of the third review were taken up with the power-down current. The
      - The power-down current cannot reach the 400 nA stretch by lowering the array supply alone.
      - high
      - Each consumer designed to its budget. The latches run at a raised ground: D1 and D2 return to VSSL, a thick-oxide footer holds it at ground while awake, and in power-down an NMOS and a PMOS diode of 0.3 um set it where the array's leakage meets them. WBL is held at VSSL, the write driver's pull-down returns to VSSL and its pull-up is switched off by HDR_OFF, and the row assists' sink returns to VSSL (doc/failures/retention-wbl-drain.md, retention-level-cold.md). The ISO driver is our own (sm_isodrv) with a thick-oxide pull-down, and the wordline, Q and sense-latch clamps, whose gates sit at VDD through power-down, are thick-oxide.
-     - pdcur at ff with its split, and at tt (printed). PD_RESULT
+     - pdcur at ff with its split, and at tt (printed). signoff run: 192.6 nA at FF 1.32 V 100 C, the worse pattern (all 0s), against 961.4 nA at the previous landing (limit 1000 nA, stretch 400 nA met); latches 157.4 nA (budget 180), header and drivers 23.5 (50), read stacks and precharge from VDDP 2.1 (85), ISO driver 7.3 (10), retention block 4.0 (10), row assists' own 0.4 (15); the parts add up to the total within 0.00004 %. At TT 1.2 V 25 C the macro takes 5.4 nA. The settled run of 40 us entered through the sequencer gives 192.8 nA (doc/records.md).
    * - P2
      - 40 nA for the read stacks cannot be met while the precharge holds RBL at VDD.
      - high
      - E1 and the precharge row move to VDDP, so in power-down RBL, N and the stack's supply all follow the collapsed rail and nothing of the read path is fed from VDD. The cell gets its own latch ground, VSSL, apart from E4's VSS, which changes its schematic and the drawn array (a VSSL strap on Metal5 over each tap column, doc/layout.md).
-     - pdcur's read stacks and precharge row, drawn from VDDP: P2_RESULT. The drawn array passes DRC and LVS with the new net (sm_array, signoff run), and the read rows hold: ACCESS_RESULT.
+     - pdcur's read stacks and precharge row, drawn from VDDP: 2.1 nA at ff, against 232 nA through E1 before. The drawn array passes DRC and LVS with the new net (sm_array, signoff run), and the read rows hold: access 2.198 ns at SS -20 C and 2.095 ns at 100 C (limit 4 ns), the ratio 18440 (at least 100), and the read margin 258.2 mV mean minus 6 sigma.
    * - P4
      - Only a thick-oxide header meets 50 nA.
      - medium
      - MHDR is an sg13_hv_pmos of 500 um at L 0.4, driven by a thick-oxide pull-down of 100 um and an lv pull-up at L 0.26 (doc/attempts/header.md). Its on-resistance is 0.52 to 0.67 of the old lv header's.
-     - pdcur's header figure and the wake rows. P4_RESULT
+     - pdcur's header figure and the wake rows. signoff run: 23.5 nA for the header and its drivers at ff (budget 50), against 234 nA; wake-up 1.237 cycles (limit 2) and VDDP at 0.978 VDD when ISO falls (at least 0.95) at ss; VDDP under a write wordline at least 0.978 VDD over the five corners.
 
-The retention level and the hold margin there. The level of the asleep array is found at an operating point at every corner, the higher of all 0 and all 1. The hold margin is taken on one cell whose latches' ground and WBL sit at 250 mV, which the rows retention_level_fs and retention_level_sf hold the settled level under, so hnm_ret's 100 mismatch samples cost a cell's butterfly each rather than an operating point of the whole array. RET_RESULT
+The retention level and the hold margin there. The level of the asleep array is found at an operating point at every corner, the higher of all 0 and all 1. The hold margin is taken on one cell whose latches' ground and WBL sit at 250 mV, which the rows retention_level_fs and retention_level_sf hold the settled level under, so hnm_ret's 100 mismatch samples cost a cell's butterfly each rather than an operating point of the whole array. retention, signoff run: 228.1 mV (ff), 225.8 mV (fs), 222.9 mV (sf), 289.1 mV (ss) and 214.6 mV (tt), so under 250 mV at FS and SF and under 400 mV everywhere; its planted fault, the NMOS diode's gate on VSS, lifts the level at FS over 250 mV and is caught. hnm_ret, 100 samples each, signoff run: mean minus 6 sigma 236.4 mV at FS 1.08 V 100 C (mean 320.9, sigma 14.1) and 268.2 mV at SF 1.08 V -20 C (mean 335.4, sigma 11.2), goal at least 50 mV. The level settles within 2.4 us at FF 100 C and 3.1 ms at SS -20 C (doc/records.md).
 
 The levels while they move. The sequencer's withdrawn requests at E1 and E2 and a reset while asleep never switch the header or the footer (seqbench's cases, doc/seqbench.md), so VSSL and WBL do not move in them. At entry VSSL rises from ground to the retention level over microseconds (the retention settling record, doc/records.md), and WBL with it, while VDDP decays from VDD, so WBL, the only p+ region that follows VSSL, never stands more than the level above its well. At wake-up the footer closes at the edge that releases the header, and VSSL is back at ground before VDDP reaches 0.95 VDD (wwake, the first write after wake-up). Nothing is boosted in power-down, and every lv device sits between VDD and VSS.
+
+Where the power-down design left the write thinnest. Two rows of the previous landing now hold by a few picoseconds or millivolts, and neither has a mismatch row. The first write after wake-up at SS 1.08 V -20 C has WWL down 1.008 ns before the falling edge (wake_write_lead, at least 1 ns, 1.130 ns with the new header alone): ISO's driver and the wider RWL clamps slow the release, and the control now takes ISO from the sequencer's own output so that the assist select still leads the wordline. The boosted path's highest gate voltage is 1.594 V at SS 1.32 V -20 C (wstress_gate, at most 1.6 V, 1.584 V before), where the thick-oxide header keeps VDDP higher under the write.

@@ -1,6 +1,6 @@
 # Smiora
 
-Smiora is a 256-bit SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits. It is a scratchpad for an accelerator core that sleeps most of the time, so it reads in 2.215 ns at SS 1.08 V -20 C with a 100 MHz clock (the CI run under Results), keeps its data in a power-down that switches its periphery off, and wakes within two clock cycles.
+Smiora is a 256-bit SRAM hard macro for IHP SG13G2, organised as 16 words of 16 bits. It is a scratchpad for an accelerator core that sleeps most of the time, so it reads in 2.198 ns at SS 1.08 V -20 C with a 100 MHz clock (the CI run under Results), keeps its data in a power-down that switches its periphery off, and wakes within two clock cycles.
 
 The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRAM Design for Nanoscale CMOS" (S. Tavva, section 3.1). A cross-coupled pair stores the bit, a single NMOS (A2) writes it from WBL, and a separate three-transistor stack reads it onto RBL. The extra PMOS E1 holds the stack's middle node at the periphery rail whenever the row is idle, so idle cells put almost no leakage on the read bitline. Around the array the periphery is plain static CMOS on a gated rail VDDP, which a thick-oxide PMOS header switches off in power-down. The read stacks and the precharge go down with it, while the cells' latches keep VDD and their own ground VSSL rises to a retention level of about 0.2 V, where they leak about half as much.
 
@@ -35,19 +35,19 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
 
 ## Results
 
-The figures are from one run of `.ci/run` on a clean clone of commit bf6d1be (2026-12-25) with an empty HOME, that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF PASS for both. The commits after bf6d1be change only the docs, the plots and the reasons in signoff/pending, and the whole CI was not run again for them. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro. The datasheet (doc/datasheet.md) gives the same figures by function, with the model's figures at every corner.
+The figures are from one run of `.ci/run` on a clean clone of commit f9f32b9 (2026-12-25) with an empty HOME, that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF PASS for both. The commits after f9f32b9 change only the docs and signoff/pending, and the whole CI was not run again for them. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro. The datasheet (doc/datasheet.md) gives the same figures by function, with the model's figures at every corner.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Function: unique rows, their inverse, power-down, wake-up | at least 768 bits | 768 at every corner | every corner | extracted |
-| Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | 2.231 ns at -20 C, 2.133 ns at 100 C | ss | extracted |
-| Read noise margin, mean minus 6 sigma | at least 80 mV | 257.4 mV (mean 368.4, sigma 18.5, 100 samples) | fs | schematic |
-| Write margin, mean minus 6 sigma | at least 50 mV | 419.9 mV (mean 594.7, sigma 29.1, 100 samples; WWL taken from where it reaches 99 % of its peak to the write enable's fall) | sf | schematic |
+| Read access, clock to Q | at most 4 ns (stretch 2.5 ns) | 2.198 ns at -20 C, 2.095 ns at 100 C | ss | extracted |
+| Read noise margin, mean minus 6 sigma | at least 80 mV | 258.2 mV (mean 369.3, sigma 18.5, 100 samples) | fs | schematic |
+| Write margin, mean minus 6 sigma | at least 50 mV | 410.0 mV (mean 594.0, sigma 30.7, 100 samples; WWL taken from where it reaches 99 % of its peak to the write enable's fall) | sf | schematic |
 | Read current over 15 idle cells' leakage | at least 100 | 18440 | ff | extracted |
-| Power-down current | at most 1000 nA (stretch 400 nA) | 961.4 nA (stretch not met) | ff | extracted |
-| Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.273 cycles | ss | extracted |
-| Active power, alternating reads and writes | at most 500 uW | 256.7 uW (8 measured cycles) | tt | extracted |
-| Model read access against the transistors | at most 10 % | 0.8 to 3.5 % over the five corners (highest at ss, 2.136 ns against 2.213 ns on the read block) | every corner | model against extracted |
+| Power-down current | at most 1000 nA (stretch 400 nA) | 192.6 nA (stretch met) | ff | extracted |
+| Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.237 cycles | ss | extracted |
+| Active power, alternating reads and writes | at most 500 uW | 256.2 uW (8 measured cycles) | tt | extracted |
+| Model read access against the transistors | at most 10 % | 0.08 to 2.7 % over the five corners (highest at ss) | every corner | model against extracted |
 | Sequencer testbench and reset test, RTL and gates | 0 failures | 0 | | Icarus |
 | Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.154 ns (setup, slow), 0.130 ns (hold, fast) | | flow |
 | Sequencer routing and antenna violations | 0 | 0 | | flow |
@@ -56,29 +56,32 @@ The project's own rows in the same run:
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Smallest Q - QB on the written side as WWL falls, 16 cells, three words, 30 samples, over VDD | at least 0.3 | 0.926 (ss 100 C), 0.946 (ss -20 C), 0.949 (sf) | ss, sf | schematic row slice |
-| The same per cell: mean over cells and samples; sigma of the samples' means (printed, no limit) | | 0.953 and 0.002 (ss -20 C), 0.938 and 0.002 (ss 100 C), 0.954 and 0.002 (sf) | ss, sf | schematic row slice |
-| Write of 1 before WWL falls, 30 samples | at least 0 ns to spare | 1.149 ns (ss), 0.873 ns (sf) | ss, sf | schematic row slice |
-| Write of 0 before WWL falls, 30 samples | at least 0 ns to spare | 0.525 ns (ss), 0.563 ns (sf) | ss, sf | schematic row slice |
+| Smallest Q - QB on the written side as WWL falls, 16 cells, three words, 30 samples, over VDD | at least 0.3 | 0.922 (ss 100 C), 0.947 (sf) | ss, sf | schematic row slice |
+| The same per cell: mean over cells and samples; sigma of the samples' means (printed, no limit) | | 0.952 and 0.002 (ss -20 C), 0.937 and 0.002 (ss 100 C), 0.953 and 0.002 (sf) | ss, sf | schematic row slice |
+| Write of 1 before WWL falls, 30 samples | at least 0 ns to spare | 1.152 ns (ss), 0.839 ns (sf) | ss, sf | schematic row slice |
+| Write of 0 before WWL falls, 30 samples | at least 0 ns to spare | 0.508 ns (ss), 0.542 ns (sf) | ss, sf | schematic row slice |
 | Bits written and read back, every sample | 48 | 48 | ss, sf | schematic row slice |
-| WWL down before the falling edge | at least 1 ns | 1.039 ns | ss | schematic row slice |
-| VDDCELL back at 0.9 VDD before WWL falls | at least 0.2 ns | 0.328 ns (ss), 0.285 ns (sf) | ss, sf | schematic row slice |
-| VDDCELL's restore over before the next rising edge | at least 0 ns | 6.602 ns | ss | schematic row slice |
-| Storage node below ground; above its n-well | at most 0.3 V each | 0.218 V and 0.290 V (ss, the latter at 100 C); 0.205 V and 0.230 V (sf) | ss, sf | schematic row slice |
-| Highest gate voltage of the boosted path | at most 1.6 V | 1.584 V (ss 1.32 V -20 C) | every corner, 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
-| Largest p+ to n-well forward bias | at most 0.4 V | 0.363 V (fs 1.32 V 100 C) | every corner, 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
-| First write after wake-up: WWL down before the falling edge; Q - QB on the written side | at least 1 ns; at least 0.3 VDD | 1.116 ns (-20 C), 1.170 ns (100 C); 0.941 VDD | ss | schematic row slice with the sequencer |
-| Unselected wordline peak, over VDD | at most 0.1 | 0.027 to 0.059 VDD over the five corners (highest at ff) | every corner | extracted |
-| Lowest precharged RBL reading 1, over VDD | at least 0.9 | 0.9990 | every corner | extracted |
+| WWL down before the falling edge | at least 1 ns | 1.066 ns | ss | schematic row slice |
+| VDDCELL back at 0.9 VDD before WWL falls | at least 0.2 ns | 0.317 ns (ss), 0.265 ns (sf) | ss, sf | schematic row slice |
+| VDDCELL's restore over before the next rising edge | at least 0 ns | 6.670 ns | ss | schematic row slice |
+| Storage node below ground; above its n-well | at most 0.3 V each | 0.213 V and 0.292 V (ss, the latter at 100 C); 0.201 V and 0.235 V (sf) | ss, sf | schematic row slice |
+| Highest gate voltage of the boosted path | at most 1.6 V | 1.594 V (ss 1.32 V -20 C) | every corner, 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
+| Largest p+ to n-well forward bias | at most 0.4 V | 0.371 V (fs 1.32 V 100 C) | every corner, 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
+| First write after wake-up: WWL down before the falling edge; Q - QB on the written side | at least 1 ns; at least 0.3 VDD | 1.008 ns (-20 C), 1.202 ns (100 C); 0.941 VDD | ss | schematic row slice with the sequencer |
+| Unselected wordline peak, over VDD | at most 0.1 | 0.053 to 0.077 VDD over the five corners (highest at ff) | every corner | extracted |
+| Lowest precharged RBL reading 1, over VDD | at least 0.9 | 0.974 (fs) | every corner | extracted |
 | Stray Q crossings, wordlines missing | 0 | 0 and 0 at every corner | every corner | extracted |
 | Q pulses through half the supply inside a read (printed, no row; listed in signoff/pending) | | 1 (tt, ff, fs), 2 (ss, sf) | every corner | extracted |
-| RBL capacitance down to the sense trip; read current over the same swing | at most 25 fF; at least 19 uA | 24.0 fF; 24.4 uA | ss | model fit, extracted column |
-| Lowest VDDP under a write wordline, over VDD | at least 0.95 | 0.960 to 0.982 VDD over the five corners (lowest at ff), at the first write after wake-up at every corner | every corner | extracted |
-| The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | 0.960 to 0.982 VDD over the five corners (lowest at ff); 16 bits at every corner | every corner | extracted |
+| RBL capacitance down to the sense trip; read current over the same swing | at most 25 fF; at least 19 uA | 24.2 fF; 24.9 uA | ss | model fit, extracted column |
+| Lowest VDDP under a write wordline, over VDD | at least 0.95 | 0.978 to 0.990 VDD over the five corners (lowest at ff) | every corner | extracted |
+| The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | 0.978 to 0.991 VDD over the five corners (lowest at ff); 16 bits at every corner | every corner | extracted |
 | VDDP over VDD when ISO falls at wake-up | at least 0.95 | 0.978 | ss | extracted |
-| The drawn array: KLayout DRC, netgen LVS, our count of LU.b and wide-metal spacing | 0 errors, match, 0 | 0, match (2400 devices), 0 | | layout |
+| Power-down current by consumer, the worse pattern: latches, header, read stacks from VDDP, ISO driver, retention block, assists' own | 180, 50, 85, 10, 10, 15 nA | 157.4, 23.5, 2.1, 7.3, 4.0, 0.4 nA; the parts within 0.00003 % of the total; 5.4 nA in all at tt (printed) | ff | extracted |
+| Retention level of the asleep array; the same under its 0.4 V well limit | at most 250 mV at fs and sf; at most 400 mV | 225.8 mV (fs), 222.9 mV (sf); 289.1 mV (ss), the highest of the five corners | fs, sf; every corner | extracted |
+| Hold margin at 250 mV of latch ground, mean minus 6 sigma | at least 50 mV (goal) | 236.4 mV (fs, mean 320.9, sigma 14.1), 268.2 mV (sf, mean 335.4, sigma 11.2), 100 samples each | fs, sf | schematic |
+| The drawn array: KLayout DRC, netgen LVS, our count of LU.b and wide-metal spacing | 0 errors, match, 0 | 0, match (2400 devices, 101 ports), 0 | | layout |
 
-Records outside CI, each with its command: the settled power-down current and the current during power-down entry, the wake-up with SLEEP falling just after a falling edge, and the write transient with two fresh mismatch seeds of our own at SS -20 C, which wrote every bit of 60 samples with every cell on its written side by 0.917 VDD or more, and the write and read margins with fresh seeds, 394.1 mV and 262.8 mV mean minus 6 sigma (doc/records.md); every block's shortest bench at the crossings of the specification's ranges, the 1.32 V cold points included (doc/crossings.md), where every block works and meets the specification. There the highest gate voltage of the boosted path is 1.584 V at SS 1.32 V -20 C and 1.532 V at FF 1.32 V 100 C with worst-case capacitors. Two figures of the project's own write rows are not met at fast or 1.32 V crossings and are listed in signoff/pending: the restore's lead before WWL falls (0.100 ns at FF 1.32 V 100 C against 0.2 ns) and a storage node's rise above its well during the droop (0.344 V there against 0.3 V, under the 0.4 V of the well's own row).
+Records outside CI, each with its command: the settled power-down current with its split (192.8 nA after 40 us) and the current during power-down entry, the retention level's settling (2.4 us at FF 100 C, 3.1 ms at SS -20 C), the wake-up with SLEEP falling just after a falling edge, and the write transient with two fresh mismatch seeds of our own at SS -20 C, which wrote every bit of 60 samples with every cell on its written side by 0.917 VDD or more, and the write and read margins with fresh seeds, 394.1 mV and 262.8 mV mean minus 6 sigma (doc/records.md); every block's shortest bench at the crossings of the specification's ranges, the 1.32 V cold points included (doc/crossings.md), where every block works and meets the specification. There the highest gate voltage of the boosted path is 1.584 V at SS 1.32 V -20 C and 1.532 V at FF 1.32 V 100 C with worst-case capacitors. Two figures of the project's own write rows are not met at fast or 1.32 V crossings and are listed in signoff/pending: the restore's lead before WWL falls (0.100 ns at FF 1.32 V 100 C against 0.2 ns) and a storage node's rise above its well during the droop (0.344 V there against 0.3 V, under the 0.4 V of the well's own row).
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -88,26 +91,28 @@ From ngspice's rusage ("Total analysis time") in the same CI run, summed over ea
 
 | Bench | Runs | CPU minutes, summed | Longest run (minutes) |
 |---|---|---|---|
-| function (every corner) | 5 | 190.1 | 42.1 (ss) |
-| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 54.3 | 0.7 |
-| pdcur (ff) | 1 | 15.3 | 15.3 |
-| wm (sf, 100 samples) | 100 | 8.1 | 0.1 |
-| power (tt) | 1 | 6.9 | 6.9 |
-| model (every corner: read and column blocks) | 5 | 5.4 | 1.4 (tt; 1.2 its longest ngspice run) |
-| wstress (every corner at 1.08 V and 1.32 V, -20 C and 100 C) | 20 | 5.1 | 0.3 |
-| access (ss, -20 C and 100 C) | 2 | 4.1 | 2.1 |
-| wwake (ss, -20 C and 100 C), and again for its planted fault | 4 | 2.3 | 0.6 |
-| wake (ss) | 1 | 1.5 | 1.5 |
-| model again at ss for its planted fault | 1 | 0.9 | 0.9 |
-| rnm (fs, 100 samples) | 100 | 0.5 | 0.01 |
-| ratio (ff), in smiora and in sm_array | 2 | 0.3 | 0.2 |
-| Sum | | 294.8 | |
+| function (every corner) | 5 | 193.9 | 42.1 (ss) |
+| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 54.2 | 0.7 |
+| pdcur (ff, tt) | 2 | 13.3 | 8.4 (tt) |
+| wm (sf, 100 samples) | 100 | 8.8 | 0.2 |
+| power (tt) | 1 | 7.6 | 7.6 |
+| retention (every corner) | 5 | 6.6 | 1.9 |
+| model (every corner: read and column blocks) | 5 | 5.2 | 1.0 |
+| wstress (every corner at 1.08 V and 1.32 V, -20 C and 100 C) | 20 | 5.0 | 0.3 |
+| access (ss, -20 C and 100 C) | 2 | 3.3 | 1.7 |
+| planted faults (wwake, model, retention) | 4 | 2.9 | |
+| wake (ss) | 1 | 1.7 | 1.7 |
+| wwake (ss, -20 C and 100 C) | 2 | 1.1 | 0.6 |
+| rnm (fs, 100 samples) | 100 | 0.6 | 0.01 |
+| hnm_ret (fs and sf, 100 samples each) | 200 | 0.4 | 0.01 |
+| ratio (ff), in smiora and in sm_array | 2 | 0.4 | 0.2 |
+| Sum | | 305.0 | |
 
 The sequencer's benches run no ngspice, and seqbench runs in seconds.
 
-The whole of `.ci/run`, measured with `/usr/bin/time -v` around it: 19524.8 s of user time (325.4 CPU-minutes) and 70.6 s of system time, 44:48 on 8 cores (729 % of a CPU). signoff's benches took 2550 s of that and the three planted faults 66 s. For the first 12 minutes three plot runs of `make plots` shared the machine with it.
+The whole of `.ci/run`, measured with `/usr/bin/time -v` around it: 20994.2 s of user time (349.9 CPU-minutes) and 88.6 s of system time, 48:49 on 8 cores, with no other run on the machine.
 
-Not met: the sum is 294.8 minutes against 180, the function run at ss took 42.1 minutes against 20, and the whole run 325.4 CPU-minutes against 190, so on a 2-core machine it would take about 163 minutes, past CI's 120-minute stop (listed in signoff/pending, with four attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). Against the CI run of commit 4802933 (222.8 CPU-minutes in sum, 227.3 of user time for the whole run when held to two cores), the write benches (wtran, wstress and wwake, with the row's wiring and the new rows) take 60.6 CPU-minutes against 38.9, the model bench and its fault take 6.3 against 20.0, and the function and power-down benches took 49.7 and 10.8 minutes more on the design of this landing (A2 at 0.8 um in the redrawn array, the write chain and the restore under the wordline) in spite of the lighter Q loads. Why they grew was not found; doc/ci-time.md has what was measured.
+Not met: the sum is 305.0 minutes against 180, the function run at ss took 42.1 minutes against 20, and the whole run 349.9 CPU-minutes against 190, so on a 2-core machine it would take about 175 minutes, past CI's 120-minute stop (listed in signoff/pending, with four attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). Against the CI run of commit bf6d1be (294.8 CPU-minutes in sum, 325.4 of user time), the power-down rows add pdcur at tt (8.4), the retention bench (6.6), hnm_ret (0.4) and the retention fault, and the function bench took 3.8 more.
 
 ## Ports
 

@@ -44,7 +44,7 @@ Every figure below names its source and its run.
 | model | The real-number SystemVerilog model rtl/smiora_model.sv, fitted to block simulations of the same corner (doc/model.md) |
 | flow | The sequencer routed by the stock OpenROAD flow, timed with the kit's Liberty (doc/seqflow.md) |
 
-"The CI run" is `.ci/run` on a clean clone of commit bf6d1be (2026-12-25), whose `signoff run signoff/smiora.toml` made the figures. The corners are those of the specification:
+"The CI run" is `.ci/run` on a clean clone of commit f9f32b9 (2026-12-25), whose `signoff run signoff/smiora.toml` made the figures. The corners are those of the specification:
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -86,13 +86,13 @@ From the model bench in the CI run, one run at each corner:
 
 | Figure | tt | ss | ff | fs | sf | Source |
 |---|---|---|---|---|---|---|
-| Clock to Q, read of 0 after a read of 1, farthest row and column (ns) | 1.247 | 2.136 | 0.874 | 1.605 | 1.707 | model |
-| The same on the transistors (ns) | 1.273 | 2.213 | 0.886 | 1.618 | 1.750 | extracted, the model bench's read block |
-| Model against the transistors | 2.0 % | 3.5 % | 1.3 % | 0.8 % | 2.5 % | limit 10 % |
-| Clock to RWL at 90 % (ns) | 0.562 | 0.889 | 0.409 | 0.743 | 0.719 | model fit |
-| Clock to the Q latch opening (ns) | 0.786 | 1.132 | 0.625 | 1.032 | 0.944 | model fit |
+| Clock to Q, read of 0 after a read of 1, farthest row and column (ns) | 1.233 | 2.117 | 0.870 | 1.567 | 1.694 | model |
+| The same on the transistors (ns) | 1.247 | 2.176 | 0.871 | 1.579 | 1.720 | extracted, the model bench's read block |
+| Model against the transistors | 1.2 % | 2.7 % | 0.1 % | 0.7 % | 1.5 % | limit 10 % |
+| Clock to RWL at 90 % (ns) | 0.560 | 0.887 | 0.412 | 0.723 | 0.717 | model fit |
+| Clock to the Q latch opening (ns) | 0.778 | 1.124 | 0.613 | 1.008 | 0.939 | model fit |
 
-The specification's access row is the access bench at SS 1.08 V on the extracted array: 2.231 ns at -20 C and 2.133 ns at 100 C in the CI run, against 4 ns (stretch 2.5 ns). Across temperature at SS it moves little (extracted, `make plot-access` on the design of commit bf6d1be, doc/plots/README.md):
+The specification's access row is the access bench at SS 1.08 V on the extracted array: 2.198 ns at -20 C and 2.095 ns at 100 C in the CI run, against 4 ns (stretch 2.5 ns). Across temperature at SS it moves little (extracted, `make plot-access` on the design of commit bf6d1be, doc/plots/README.md):
 
 ![Read access against temperature at SS 1.08 V](plots/access_temperature_ss.png)
 
@@ -123,7 +123,7 @@ From the CI run, except the records:
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
-| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | 1.236 cycles | at most 2 | ss | extracted |
+| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | 1.237 cycles | at most 2 | ss | extracted |
 | The same with SLEEP falling just after a falling edge | 1.788 cycles | | ss | extracted, record outside CI on the design of the second landing (doc/records.md) |
 | VDDP over VDD when ISO falls | 0.978 | at least 0.95 (project row) | ss | extracted |
 | Power-down current, array, header and gated periphery, the worse stored pattern | 192.6 nA | at most 1000 (stretch 400) | ff | extracted |
@@ -161,15 +161,15 @@ The wake-up from a discharged VDDP at SS (extracted, `make plot-wake` on the des
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
-| Read access, clock to Q | 2.231 ns at -20 C, 2.133 ns at 100 C | at most 4 ns (stretch 2.5 ns) | ss | extracted |
-| Read noise margin, mean minus 6 sigma, 100 samples | 257.4 mV (mean 368.4 mV, sigma 18.5 mV) | at least 80 mV | fs | schematic |
-| Write margin, mean minus 6 sigma, 100 samples | 419.9 mV (mean 594.7 mV, sigma 29.1 mV) | at least 50 mV | sf | schematic |
+| Read access, clock to Q | 2.198 ns at -20 C, 2.095 ns at 100 C | at most 4 ns (stretch 2.5 ns) | ss | extracted |
+| Read noise margin, mean minus 6 sigma, 100 samples | 258.2 mV (mean 369.3 mV, sigma 18.5 mV) | at least 80 mV | fs | schematic |
+| Write margin, mean minus 6 sigma, 100 samples | 410.0 mV (mean 594.0 mV, sigma 30.7 mV) | at least 50 mV | sf | schematic |
 | Read current over the leakage of 15 idle cells on one RBL | 18440 | at least 100 | ff | extracted |
 | Power-down current | 192.6 nA | at most 1000 nA (stretch 400 nA) | ff | extracted |
-| Wake-up | 1.236 cycles | at most 2 cycles | ss | extracted |
-| Active power, reads and writes alternating at 100 MHz | 256.7 uW | at most 500 uW | tt | extracted |
+| Wake-up | 1.237 cycles | at most 2 cycles | ss | extracted |
+| Active power, reads and writes alternating at 100 MHz | 256.2 uW | at most 500 uW | tt | extracted |
 | Function: unique row patterns, their inverse, power-down and wake-up | 768 bits at every corner | 768 bits | every corner | extracted |
-| Lowest VDDP while a WWL is high, over VDD | 0.960 to 0.982 (lowest at ff) | at least 0.95 (project row) | every corner | extracted |
+| Lowest VDDP while a WWL is high, over VDD | 0.978 to 0.990 (lowest at ff) | at least 0.95 (project row) | every corner | extracted |
 | Highest gate voltage of the boosted wordline path | 1.584 V (SS 1.32 V -20 C) | at most 1.6 V | every corner at 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
 | Every cell of the written row on its written side as WWL falls, 30 samples, over VDD | 0.926 or more | at least 0.3 (project row) | SS -20 C and 100 C, SF -20 C | schematic row slice |
 | RBL capacitance, down to the sense trip | 24.0 fF | at most 25 fF (project row) | ss | model fit, extracted column |
