@@ -67,7 +67,7 @@ spice: $(GENERATED)
 GENERATED_BENCHES := function access wake power pdcur ratio pdcur_settled wake_late waves wake_waves
 BENCH_DECKS := $(GENERATED_BENCHES:%=$(BUILD)/benches/%.sp)
 all: $(BENCH_DECKS)
-$(BENCH_DECKS) &: scripts/gen_benches.py
+$(BENCH_DECKS) &: scripts/gen_benches.py scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_benches.py $(BUILD)/benches $(GENERATED_BENCHES)
 
 # Row-slice decks, typed out by their own script; signoff compares them with the committed copies

@@ -5,6 +5,8 @@ import argparse
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from gen_netlists import SPLIT_PINS
+
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9       # CLK starts low, so edge k rises at FIRST_EDGE + k * PERIOD
 INPUT_DELAY = 1e-9      # inputs move 1 ns after an edge, as from the user's flip-flops
@@ -401,7 +403,7 @@ def asleep_macros(vddp, split=False):
         if split:
             pins = macro_pins(str(pattern))
             supply = pins.index(f"vdd{pattern}")
-            joined = [f"vdd{pattern}"] * 4 + [f"vssl{pattern}", "0", f"vddp{pattern}", f"vssl{pattern}", f"vddp{pattern}"]
+            joined = [split_net(pin, pattern) for pin in SPLIT_PINS]
             lines.append(f"{instance} " + " ".join(pins[:supply] + joined + pins[supply + 1:]) + " smiora_split")
         else:
             lines.append(f"{instance} " + " ".join(macro_pins(str(pattern))) + " smiora")
@@ -493,12 +495,12 @@ def pdcur_deck():
 
     # The split variant brings each consumer out to a pin; the bench joins them again and the
     # simulator's probes measure each join.
-    lines.append(".probe " + " ".join(f"i(xall{pattern},{split_pin(pin)})" for pattern in (0, 1)
-                                      for pin, _ in SPLIT_CONSUMERS.values()))
+    probe, probed = split_probes()
+    lines.append(probe)
     # VDDP starts discharged, so the header sees its whole drain-source voltage from the start.
     lines += asleep_macros("0", split=True)
     lines += [".control", "save i(vsup0) i(vsup1) v(vddp0) v(vddp1) v(vssl0) v(vssl1)"
-              + "".join(f" i(xall{pattern}:{pin.lower()})" for pattern in (0, 1) for pin, _ in SPLIT_CONSUMERS.values()),
+              + probed,
               f"tran 5n {seconds(PDCUR_STOP)}"]
     lines += pd_current(PDCUR_STOP - PDCUR_WINDOW, PDCUR_STOP, split=True)
     lines += pd_split(PDCUR_STOP - PDCUR_WINDOW, PDCUR_STOP)
@@ -509,10 +511,26 @@ def pdcur_deck():
 def split_pin(pin):
     """Position of a pin on the split variant's port list, counted from 1 as .probe counts."""
     ports = ["CLK", "EN", "WE", "A0", "A1", "A2", "A3"] + [f"D{bit}" for bit in range(BITS)] + [
-        f"Q{bit}" for bit in range(BITS)] + ["SLEEP", "READY", "ASLEEP", "RST_N"] + [
-        "VDD_ASSIST", "VDD_HEADER", "VDD_RETENTION", "VDD_ISO", "VSSL_ASSIST", "VSS_ASSIST", "VDDP_ARRAY", "VSSL", "VDDP",
-        "VDDC", "VSS"]
+        f"Q{bit}" for bit in range(BITS)] + ["SLEEP", "READY", "ASLEEP", "RST_N"] + SPLIT_PINS + ["VDDC", "VSS"]
     return ports.index(pin) + 1
+
+
+def split_net(pin, pattern):
+    """The bench net that joins a pin of the split variant to the rest of one macro."""
+    if pin.startswith("VDD_"):
+        return f"vdd{pattern}"
+    if pin.startswith("VSSL"):
+        return f"vssl{pattern}"
+    if pin.startswith("VDDP"):
+        return f"vddp{pattern}"
+    return "0"
+
+
+def split_probes():
+    """The .probe card on every join of both macros, and the same currents for a save line."""
+    joins = [(pattern, pin) for pattern in (0, 1) for pin, _ in SPLIT_CONSUMERS.values()]
+    probe = ".probe " + " ".join(f"i(xall{pattern},{split_pin(pin)})" for pattern, pin in joins)
+    return probe, "".join(f" i(xall{pattern}:{pin.lower()})" for pattern, pin in joins)
 
 
 SETTLED_STOP = 40e-6
@@ -534,13 +552,13 @@ def pdcur_settled_deck():
     for name, values in levels.items():
         lines += driven_input(name, f"pwl({pwl(values, bench)})")
     lines.append("")
-    lines.append(".probe " + " ".join(f"i(xall{pattern},{split_pin(pin)})" for pattern in (0, 1)
-                                      for pin, _ in SPLIT_CONSUMERS.values()))
+    probe, probed = split_probes()
+    lines.append(probe)
     lines += asleep_macros("{vdd}", split=True)
 
     # VDDP is settled once it moves less than 1 mV/us over the last microsecond.
     lines += [".control", "save i(vsup0) i(vsup1) v(vddp0) v(vddp1) v(vssl0) v(vssl1) v(asleep0) v(asleep1) v(vdrive)"
-              + "".join(f" i(xall{pattern}:{pin.lower()})" for pattern in (0, 1) for pin, _ in SPLIT_CONSUMERS.values()),
+              + probed,
               f"tran 10n {seconds(SETTLED_STOP)}"]
     lines += pd_current(SETTLED_STOP - PDCUR_WINDOW, SETTLED_STOP, split=True)
     lines += pd_split(SETTLED_STOP - PDCUR_WINDOW, SETTLED_STOP)
