@@ -94,3 +94,14 @@ Before the row assist's sink went from 6 um to 9 um, seed 4101 lost one write of
 | Read noise margin: mean, sigma, mean minus 6 sigma | 368.1 mV, 17.6 mV, 262.8 mV | 368.4 mV, 18.5 mV, 257.4 mV | at least 80 mV |
 
 Both margins keep their limits with a wide spare. The fresh seed's sigma of the write margin is 13 % above the CI samples', which 100 samples allow (the standard error of a sigma from 100 samples is about 7 %).
+
+## Hold margin at the retention level with fresh seeds
+
+`signoff sim signoff/smiora.toml hnm_ret --seed 4105` (100 samples at each corner, seeds other than CI's), on commit d6d6689:
+
+| Corner | Mean | Sigma | Mean minus 6 sigma | CI's seeds |
+|---|---|---|---|---|
+| FS 1.08 V 100 C | 317.5 mV | 14.9 mV | 227.9 mV | 236.4 mV |
+| SF 1.08 V -20 C | 336.0 mV | 11.0 mV | 270.1 mV | 268.2 mV |
+
+Both stay far above the 50 mV goal.
