@@ -9,7 +9,7 @@ BUILD := build
 LEAF_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test function signoff clean deps spice benches pdcur-settled retention-settle wake-late
+.PHONY: all netlists test function signoff clean deps spice benches pdcur-settled retention-settle wake-late seqload
 
 all: netlists
 
@@ -49,6 +49,10 @@ pdcur-settled: all deps
 # Retention level settling from the footer's release, at ff and ss, recorded outside CI (doc/records.md)
 retention-settle: all deps
 	signoff sim signoff/records/outside_ci.toml retention_settle --corner ff,ss
+
+# The loads on the sequencer's HDR_OFF and ISO0 at every corner, recorded outside CI (doc/records.md)
+seqload: all deps
+	signoff sim signoff/records/outside_ci.toml seqload --corner tt,ss,ff,fs,sf
 
 clean:
 	rm -rf $(BUILD)

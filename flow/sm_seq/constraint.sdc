@@ -36,9 +36,11 @@ set_output_delay -clock CLK -max 4.0 -clock_fall -add_delay $power
 set_output_delay -clock CLK -min 0.0 $power
 set_output_delay -clock CLK -min 0.0 -clock_fall -add_delay $power
 
-# ISO feeds the buffer that drives the clamps, HDR_OFF the header's own driver
-set_load 0.010 [get_ports ISO]
-set_load 0.005 [get_ports HDR_OFF]
+# The macro's loads, rounded up from the largest over the five corners (make seqload). ISO feeds
+# the ISO driver and the control. HDR_OFF feeds the header, the retention block, the sleep and
+# hold switches of the 16 write drivers, and its wire.
+set_load 0.020 [get_ports ISO]
+set_load 0.110 [get_ports HDR_OFF]
 
 # Derate of the sign-off
 set_timing_derate -early -cell_delay 0.95

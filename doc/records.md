@@ -52,6 +52,22 @@ The retention deck's two arrays (all 0s and all 1s, each with its row assists, w
 
 The level the transient ends at is the one the CI's retention bench finds at an operating point, so that bench reads the settled level. At SS -20 C the array leaks about half a nanoampere, so VSSL takes milliseconds to rise; the cells hold at every level on the way, since their ground only rises.
 
+## Sequencer output loads
+
+`make seqload`, that is `signoff sim signoff/records/outside_ci.toml seqload --corner tt,ss,ff,fs,sf` (nominal), on the circuits of commit e0ba12b, which this record does not change.
+
+The deck hangs on HDR_OFF exactly what the macro does (the header, the retention block, the sleep and hold switches of the 16 write drivers and the 20 fF wire) and on ISO0 the ISO driver with its output wire and the control, then drives each net through 100 ohm with 0.1 ns edges. The charge drawn over 5 ns from each edge, over VDD, is the load that the sequencer's output has to move. The larger edge is given, and the two edges differ by under 1 %.
+
+| Corner | HDR_OFF | ISO0 |
+|---|---|---|
+| TT 1.2 V 25 C | 103.8 fF | 17.8 fF |
+| SS 1.08 V -20 C | 98.6 fF | 16.6 fF |
+| FF 1.32 V 100 C | 109.4 fF | 19.1 fF |
+| FS 1.08 V 100 C | 101.2 fF | 17.4 fF |
+| SF 1.08 V -20 C | 103.6 fF | 17.7 fF |
+
+The sequencer's constraint file (flow/sm_seq/constraint.sdc) times HDR_OFF with 110 fF and ISO with 20 fF, the largest of these rounded up, and the record's two rows hold the figures under those loads.
+
 ## Wake-up with SLEEP falling just after a falling edge
 
 `make wake-late`, that is `signoff sim signoff/records/outside_ci.toml wake_late --corner ss` (SS 1.08 V -20 C, nominal).
