@@ -3,7 +3,7 @@
 SEQFLOW_GDS := $(BUILD)/seqflow/results/ihp-sg13g2/sm_seq/base/6_final.gds
 
 .PHONY: seqflow seqflow-plot
-seqflow:
+seqflow: seq
 	$(PYTHON) scripts/seqflow.py
 
 # The picture in doc/plots, renewed by hand after a flow run

@@ -67,9 +67,21 @@ module sm_seq (
     // Reset moves every input toward the asleep value except the READY hand-off
     // term, so READY can show a runt if RST_N falls in the half cycle after an R1
     // that was also E0.
-    assign HDR_OFF = rise_off && !fall_wake;
+    sm_seq_header_drive header_drive (.off(rise_off), .wake(fall_wake), .header_off(HDR_OFF));
     assign ASLEEP  = rise_off && !fall_wake;
     assign ISO     = rise_hold && fall_hold;
     assign READY   = rise_ready || (rise_handoff && fall_wake);
+
+endmodule
+
+// HDR_OFF's gate and driver, kept apart from ASLEEP's gates so that they can be sized for the
+// macro's load. Synthesis puts rtl/sm_seq_header_drive_sg13g2.v in its place.
+module sm_seq_header_drive (
+    input  logic off,
+    input  logic wake,
+    output logic header_off
+);
+
+    assign header_off = off && !wake;
 
 endmodule

@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow" / "sm_seq"
 RUN_DIR = ROOT / "build" / "seqflow"
+NETLIST = ROOT / "build" / "seq" / "sm_seq.v"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sm_seq"
 
@@ -23,6 +24,12 @@ CORNERS = {
 }
 
 FIGURE = re.compile(r"^seqflow_(\w+) = (\S+)$")
+
+# Gate-level Verilog as Yosys and OpenROAD write it
+OUTPUT_DECLARATION = re.compile(r"^\s*output\s+(\w+)\s*;", re.M)
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\\\S+|[\w\[\]]+)\s*\)")
+CELL_OUTPUTS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO"}
 
 
 class FlowError(Exception):
@@ -123,6 +130,37 @@ def read_slack(text, corner):
     return slacks
 
 
+def output_drivers(text):
+    """The cell type and instance that drive each output port of a flat gate netlist."""
+    ports = OUTPUT_DECLARATION.findall(text)
+    if not ports:
+        raise FlowError("the netlist declares no output")
+    drivers = {port: [] for port in ports}
+    for cell, name, body in INSTANCE.findall(text):
+        if cell in ("module", "input", "output", "wire", "assign"):
+            continue
+        for pin, net in CONNECTION.findall(body):
+            if pin in CELL_OUTPUTS and net in drivers:
+                drivers[net].append((cell, name.lstrip("\\")))
+    for port, found in drivers.items():
+        if len(found) != 1:
+            raise FlowError(f"output {port} has {len(found)} drivers in the netlist")
+    return {port: found[0] for port, found in drivers.items()}
+
+
+def compare_drivers(synthesised, routed):
+    """Every output must leave the routed block from the cell that smiora simulates."""
+    ours = output_drivers(synthesised)
+    theirs = output_drivers(routed)
+    if set(ours) != set(theirs):
+        raise FlowError(f"the routed block has outputs {sorted(theirs)}, the netlist {sorted(ours)}")
+    changed = [f"{port}: {ours[port][0]} {ours[port][1]} became {theirs[port][0]} {theirs[port][1]}"
+               for port in sorted(ours) if ours[port] != theirs[port]]
+    if changed:
+        raise FlowError("the flow changed output drivers that smiora simulates:\n" + "\n".join(changed))
+    return ours
+
+
 def drc_count(reports, logs):
     report = reports / "5_route_drc.rpt"
     if not report.is_file():
@@ -158,6 +196,9 @@ def main():
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
 
+    # The flow starts from our own synthesis, the netlist that smiora simulates
+    need(NETLIST)
+
     if RUN_DIR.exists():
         shutil.rmtree(RUN_DIR)
     RUN_DIR.mkdir(parents=True)
@@ -172,10 +213,13 @@ def main():
     slacks = {corner: corner_slack(flow_home, env, results, corner, library)
               for corner, library in CORNERS.items()}
     routed, antenna = drc_count(reports, logs)
+    drivers = compare_drivers(NETLIST.read_text(), need(results / "6_final.v").read_text())
 
     for corner, values in slacks.items():
         print(f"# {corner}: setup {values['setup_slack']:.4f} ns, hold {values['hold_slack']:.4f} ns")
     print(f"# detailed route DRC {routed}, antenna nets {antenna}")
+    print("# output drivers as synthesised: "
+          + ", ".join(f"{port} {cell}" for port, (cell, _) in sorted(drivers.items())))
     print(f"setup_slack_ns = {min(v['setup_slack'] for v in slacks.values()):.4f}")
     print(f"hold_slack_ns = {min(v['hold_slack'] for v in slacks.values()):.4f}")
     print(f"violations = {routed + antenna}")

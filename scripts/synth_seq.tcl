@@ -5,7 +5,10 @@ set liberty $::env(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C
 set out $::env(SEQ_BUILD)
 
 read_liberty -lib $liberty
-read_slang rtl/sm_seq.sv
+
+# HDR_OFF's gate and driver come in as kit cells sized for the macro's load
+read_slang --blackboxed-module sm_seq_header_drive rtl/sm_seq.sv
+read_verilog -overwrite rtl/sm_seq_header_drive_sg13g2.v
 hierarchy -check -top sm_seq
 
 # No FSM recoding: every output gate is built from named flops chosen so that
@@ -13,6 +16,11 @@ hierarchy -check -top sm_seq
 synth -top sm_seq -flatten -nofsm
 
 dfflibmap -liberty $liberty
+
+# A flop that resets to one is stored inverted between two inverters. Folding the pairs before
+# abc lets HDR_OFF's gate take the flop's output directly, where abc would put a buffer.
+opt_expr
+opt_clean
 abc -liberty $liberty
 opt_clean -purge
 
@@ -26,8 +34,13 @@ opt_clean
 select -assert-none t:\$*
 check -assert
 
-# Same short names in the Verilog and the JSON
+# Same short names in the Verilog and the JSON, and plain ones for HDR_OFF's driver
 yosys rename -enumerate
+yosys cd sm_seq
+yosys rename header_drive.gate header_gate
+yosys rename header_drive.drive header_driver
+yosys rename header_drive.header_off_pre header_off_pre
+yosys cd ..
 
 tee -o $out/sm_seq.stat stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $out/sm_seq.v

@@ -60,3 +60,24 @@ def test_violations_counted(cases):
 def test_bad_route_reports_fail(cases, report, metrics, message):
     with pytest.raises(seqflow.FlowError, match=message):
         seqflow.count_violations(read(cases, report), read(cases, metrics))
+
+
+def test_output_drivers_kept(cases):
+    drivers = seqflow.compare_drivers(read(cases, "gates_synth.v"), read(cases, "gates_routed.v"))
+    assert drivers == {"ISO": ("sg13g2_nor2_1", "_3_"), "HDR_OFF": ("sg13g2_buf_8", "header_driver")}
+
+
+@pytest.mark.parametrize("routed, message", [
+    ("gates_resized.v", "ISO: sg13g2_nor2_1 _3_ became sg13g2_nor2_2 _3_"),
+    ("gates_port_buffer.v", "HDR_OFF: sg13g2_buf_8 header_driver became sg13g2_buf_16 output2"),
+    ("gates_two_drivers.v", "ISO has 2 drivers"),
+    ("gates_undriven.v", "HDR_OFF has 0 drivers"),
+])
+def test_changed_output_drivers_fail(cases, routed, message):
+    with pytest.raises(seqflow.FlowError, match=message):
+        seqflow.compare_drivers(read(cases, "gates_synth.v"), read(cases, routed))
+
+
+def test_netlist_without_outputs_fails():
+    with pytest.raises(seqflow.FlowError, match="no output"):
+        seqflow.output_drivers("module empty(A);\n  input A;\nendmodule\n")

@@ -7,13 +7,15 @@ export DESIGN_NAME = sm_seq
 export DESIGN_NICKNAME = sm_seq
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(SMIORA_ROOT)/rtl/sm_seq.sv
 export SDC_FILE = $(SEQFLOW_DIR)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
 
-# Keep the named state flops: each output gate relies on only one of its inputs
-# moving at a clock edge, which an FSM recoding would lose.
-export SYNTH_ARGS = -nofsm
+# The flow starts from our own synthesis (make seq), the netlist that smiora simulates,
+# where HDR_OFF has its gate and driver sized for the macro's load
+export SYNTH_NETLIST_FILES = $(SMIORA_ROOT)/build/seq/sm_seq.v
+
+# Outputs leave the block from the synthesised drivers, which are never resized
+export BUFFER_PORTS_ARGS = -inputs
+export PRE_FLOORPLAN_TCL = $(SEQFLOW_DIR)/keep_drivers.tcl
 
 # Repair at both corners, with some hold margin for the 5 % derate at sign-off
 export CORNERS = slow fast
@@ -27,9 +29,10 @@ export DIE_AREA = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.6
 
-# Clock tree within the Liberty fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Clock tree within the Liberty fanout limit of 8. No dummy loads: their open outputs would
+# stand out as drivers without parasitics in the slack report.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+    -distance_between_buffers 100 -dont_use_dummy_load
 
 # Routing
 export MAKE_TRACKS = $(SEQFLOW_DIR)/make_tracks.tcl

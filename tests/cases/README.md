@@ -11,5 +11,5 @@ The waveform and curve tables here are synthetic, in the format that ngspice's `
 | wake | Release from power-down with bits settling at known times, a bit that bounces at a low and at a high bit number, and a SLEEP that is raised again before it falls for good |
 | hazards_* | Runs of the hazards bench: wordline glitches of known height in both orders, weak wordlines, a drooping RBL, Q moving outside a read, and Q pulsing inside a read |
 | seq_cells.spice, seq_netlist.json | Two made-up cells and a small netlist for the sequencer's SPICE converter |
-| seqflow | Abridged slack reports of the sequencer's flow, one defect each beside two clean ones (one with a negative hold slack), and detailed-route DRC reports with route metrics that agree, disagree, lack the antenna count or are cut off |
+| seqflow | Abridged slack reports of the sequencer's flow, one defect each beside two clean ones (one with a negative hold slack), detailed-route DRC reports with route metrics that agree, disagree, lack the antenna count or are cut off, and a small synthesised gate netlist beside routed ones that keep its output drivers, resize one, buffer one, drive one twice or leave one to an assign |
 | bad | Empty, header-only, one-row, short-row, garbled, unlabelled, reversed, non-finite and ambiguous tables |
