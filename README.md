@@ -121,7 +121,7 @@ Not met: the sum is 305.0 minutes against 180, the function run at ss took 42.1 
 | CLK | in | Clock, 100 MHz |
 | EN | in | Access request, taken at a rising edge where READY is high |
 | WE | in | 1 writes D to word A, 0 reads word A |
-| A[3:0], D[15:0] | in | Address and write data, set up before the rising edge. The input latches close one OR gate and one buffer after CLK rises, so the inputs must hold that long (the benches change them 1 ns after the edge) |
+| A[3:0], D[15:0] | in | Address and write data, set up before the rising edge. EN, WE, A and D must be held at least 1 ns after CLK rises at the macro's pin, the hold that every bench uses. Inputs that change sooner, for example from a register clocked on the same edge, can make the access take the wrong address or data, so such a driver needs a hold delay. The set-up and hold times have not been characterised |
 | Q[15:0] | out | Read data. It holds until the next read, drops low half a cycle after the edge that follows a SLEEP request, and stays low after wake-up until the first read |
 | SLEEP | in | Power-down request, synchronous to CLK |
 | READY | out | High when the next rising edge accepts an access |

@@ -59,10 +59,10 @@ Every figure below names its source and its run.
 | Port | Direction | Function |
 |---|---|---|
 | CLK | in | Clock, 100 MHz |
-| EN | in | Access request, taken at a rising edge where READY is high |
-| WE | in | 1 writes D to word A, 0 reads word A |
-| A[3:0] | in | Word address |
-| D[15:0] | in | Write data |
+| EN | in | Access request, taken at a rising edge where READY is high. Held at least 1 ns after the edge (Read and write) |
+| WE | in | 1 writes D to word A, 0 reads word A. Held at least 1 ns after the edge |
+| A[3:0] | in | Word address. Held at least 1 ns after the edge |
+| D[15:0] | in | Write data. Held at least 1 ns after the edge |
 | Q[15:0] | out | Read data, valid from the access time after the edge until the next read |
 | SLEEP | in | Power-down request, synchronous to CLK |
 | READY | out | High when the next rising edge accepts an access |
@@ -76,7 +76,7 @@ Every figure below names its source and its run.
 
 ### Read and write
 
-An access takes one cycle and starts at a rising edge where EN and READY are both high. EN, WE, A and D pass through latches that are open while CLK is low, so they must be set up before the rising edge and held until the latches close, one OR gate and one buffer after CLK rises. The set-up and hold times have not been characterised. Every bench presents its inputs 9 ns before the edge and changes them 1 ns after it, from kit buffers behind 100 ohm.
+An access takes one cycle and starts at a rising edge where EN and READY are both high. EN, WE, A and D pass through latches that are open while CLK is low, so they must be set up before the rising edge. EN, WE, A and D must be held at least 1 ns after CLK rises at the macro's pin, the hold that every bench uses. Inputs that change sooner, for example from a register clocked on the same edge, can make the access take the wrong address or data, so such a driver needs a hold delay. The set-up and hold times have not been characterised. Every bench presents its inputs 9 ns before the edge and changes them 1 ns after it, from kit buffers behind 100 ohm.
 
 A read raises the word's RWL in the high phase. A cell holding 0 discharges its RBL, the skewed inverter trips at about half the supply, and the Q latch, open from about 1 ns after the edge to the falling edge, passes the result to Q. Q then holds until the next read. Note that Q is valid only from the access time on. On a read of 0 that follows a Q of 0 the latch opens before the sense output has tripped, and Q can pulse high inside the high phase before it settles (doc/failures/q-pulse-read-zero.md). In the function bench of the CI run the pulse crossed half the supply on the first read after wake-up at every corner, and in one more read at SS and at SF.
 
