@@ -81,7 +81,7 @@ The project's own rows in the same run:
 | Hold margin at 250 mV of latch ground, mean minus 6 sigma | at least 50 mV (goal) | 236.4 mV (fs, mean 320.9, sigma 14.1), 268.2 mV (sf, mean 335.4, sigma 11.2), 100 samples each | fs, sf | schematic |
 | The drawn array: KLayout DRC, netgen LVS, our count of LU.b and wide-metal spacing | 0 errors, match, 0 | 0, match (2400 devices, 101 ports), 0 | | layout |
 
-Records outside CI, each with its command: the settled power-down current with its split (192.8 nA after 40 us) and the current during power-down entry, the retention level's settling (2.4 us at FF 100 C, 3.1 ms at SS -20 C), the wake-up with SLEEP falling just after a falling edge, and the write transient with two fresh mismatch seeds of our own at SS -20 C, which wrote every bit of 60 samples with every cell on its written side by 0.917 VDD or more, and the write and read margins with fresh seeds, 394.1 mV and 262.8 mV mean minus 6 sigma (doc/records.md); every block's shortest bench at the crossings of the specification's ranges, the 1.32 V cold points included (doc/crossings.md), where every block works and meets the specification. There the highest gate voltage of the boosted path is 1.584 V at SS 1.32 V -20 C and 1.532 V at FF 1.32 V 100 C with worst-case capacitors. Two figures of the project's own write rows are not met at fast or 1.32 V crossings and are listed in signoff/pending: the restore's lead before WWL falls (0.100 ns at FF 1.32 V 100 C against 0.2 ns) and a storage node's rise above its well during the droop (0.344 V there against 0.3 V, under the 0.4 V of the well's own row).
+Records outside CI, each with its command: the settled power-down current with its split (192.8 nA after 40 us) and the current during power-down entry, the loads on the sequencer's HDR_OFF and ISO0 (at most 109.4 fF and 19.1 fF over the five corners, which the sequencer's constraints round up to 110 fF and 20 fF), the retention level's settling (2.4 us at FF 100 C, 3.1 ms at SS -20 C), the wake-up with SLEEP falling just after a falling edge, and the write transient with two fresh mismatch seeds of our own at SS -20 C, which wrote every bit of 60 samples with every cell on its written side by 0.917 VDD or more, and the write and read margins with fresh seeds, 394.1 mV and 262.8 mV mean minus 6 sigma (doc/records.md); every block's shortest bench at the crossings of the specification's ranges, the 1.32 V cold points included (doc/crossings.md), where every block works and meets the specification. There the highest gate voltage of the boosted path is 1.584 V at SS 1.32 V -20 C and 1.532 V at FF 1.32 V 100 C with worst-case capacitors. Two figures of the project's own write rows are not met at fast or 1.32 V crossings and are listed in signoff/pending: the restore's lead before WWL falls (0.100 ns at FF 1.32 V 100 C against 0.2 ns) and a storage node's rise above its well during the droop (0.344 V there against 0.3 V, under the 0.4 V of the well's own row).
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The items that are not met or not built yet are listed, each with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -154,7 +154,7 @@ make function
 make test
 ```
 
-`.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The sequencer's testbench runs with `make seqbench`. The records outside CI run with `make pdcur-settled`, `make wake-late` and `make model-record` (doc/model-record.md), and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`. The datasheet's plots in doc/plots are made with `make plots`, which runs their benches into build/plots and draws each PNG (`make plot-wm` and the like make one).
+`.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The sequencer's testbench runs with `make seqbench`. The records outside CI run with `make pdcur-settled`, `make wake-late`, `make seqload` and `make model-record` (doc/model-record.md), and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`. The datasheet's plots in doc/plots are made with `make plots`, which runs their benches into build/plots and draws each PNG (`make plot-wm` and the like make one).
 
 The whole of `.ci/run` took 44:48 on 8 cores in the CI run under Results, over the 30 minutes aimed at, and 325.4 CPU-minutes of user time; each bench's CPU time is under Results.
 
@@ -164,8 +164,8 @@ The whole of `.ci/run` took 44:48 on 8 cores in the CI run under Results, over t
 |---|---|
 | xschem/ | Leaf cells: sm_bitcell, sm_rowassist, sm_wwlboost, sm_precharge, sm_sense, sm_wdrv, sm_wldec, sm_header |
 | spice/ | sm_array, sm_rowdec, sm_ctrl and the top level smiora, typed out by scripts/gen_netlists.py |
-| rtl/ | The sequencer sm_seq, synthesised by scripts/synth_seq.tcl and converted to SPICE by scripts/verilog_to_spice.py, and the real-number model of the macro smiora_model (doc/model.md) |
-| flow/sm_seq/ | The sequencer's configuration, constraints and slack report for the stock OpenROAD flow, run by scripts/seqflow.py (`make seqflow`, doc/seqflow.md) |
+| rtl/ | The sequencer sm_seq, synthesised by scripts/synth_seq.tcl with HDR_OFF's gate and driver taken as kit cells from sm_seq_header_drive_sg13g2.v, and converted to SPICE by scripts/verilog_to_spice.py, and the real-number model of the macro smiora_model (doc/model.md) |
+| flow/sm_seq/ | The sequencer's configuration, constraints, the hook that keeps its output drivers and the slack report for the stock OpenROAD flow, which starts from the synthesised netlist and is run by scripts/seqflow.py (`make seqflow`, doc/seqflow.md) |
 | tb/ | The sequencer's testbench and reset test around the model in Icarus Verilog, run by scripts/seqbench.py (doc/seqbench.md), the model's long record, and the model's access bench that smiora.model runs |
 | scripts/draw_array.tcl | The drawn array core sm_array (bit cell, precharge, tap columns), run by Magic with `make layout` |
 | scripts/kitrules.py | Our own count of LU.b and wide-metal spacing violations in the array's GDS |
