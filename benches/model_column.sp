@@ -19,6 +19,7 @@ vddp vddp 0 {v_ddp}
 
 * controls of the column, each from its own source so that a sweep can set it
 vrwl rwl15 0 {v_rwl}
+vwwl wwl15 0 0
 vso so15 0 {vdd}
 vpc pcreq 0 0
 viso iso 0 0
@@ -26,8 +27,9 @@ vlen len 0 {vdd}
 vrbl rbl15 0 dc {vdd} pwl(0 {vdd} 1n {vdd} 2n 0)
 
 * row 15 and column 15 of the array, idle rows and write lines low, E1 and the precharge on
-* VDDP, and VSSL grounded as the retention footer holds it in an awake macro
-xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+* VDDP, and VSSL grounded as the retention footer holds it in an awake macro. WWL15 rises only
+* for the read-current sweep.
+xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -49,12 +51,16 @@ xtrip trip_in len iso so_trip q_trip vddp 0 sm_sense
 set wr_singlescale
 set wr_vecnames
 
-* read current: RWL at its level from the read block, keeper off
+* read current: RWL at its level from the read block, keeper off. WWL is up with WBL low, so
+* A2 holds Q at 0: where the sense stage trips, Newton's method can fail, and the fallback
+* lands the free latch on its metastable point, which cuts the stack's current.
 alter vrwl dc = $&v_rwl_v
 alter vso dc = $&vdd_v
+alter vwwl dc = $&vdd_v
 dc vrbl 0 $&vdd_v 0.01
 let i_cell = -i(vrbl)
 wrdata model_cell.dat i_cell
+alter vwwl dc = 0
 
 * keeper current: RWL low, keeper on
 alter vrwl dc = 0

@@ -6,7 +6,9 @@ Smiora model block: read path of row 15 and column 15, from CLK to Q15
 .include model_cells.spice
 .include model_cut.spice
 
-.option reltol=1e-3 method=trap
+* Trapezoidal steps damped slightly (xmu 0.49): undamped, the header's turn-on at wake-up stopped
+* the run at FF with a timestep too small
+.option reltol=1e-3 method=trap xmu=0.49
 
 * supplies: the macro through 1 ohm, the bench drivers apart
 vsup vdd_source 0 {vdd}
