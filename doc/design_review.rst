@@ -152,7 +152,7 @@ The write path and the CI budget were revised after the first landing and review
 Third review: the second landing
 --------------------------------
 
-The second landing was reviewed again: the write transient with mismatch seeds other than the project's, blocks at crossings of the specification's ranges that the crossings record had not covered, the power-down current split by consumer, and a review of the plan's new sections (D1 to D6, P1 to P5). "wtran", "wstress", "wwake" and "wm" are the benches of those names in signoff/smiora.toml, and "signoff run" is the CI run named in the README. D6, P2 and P4 (the power-down current) are in the next section. D4 (the input hold and READY) and P5 (the VDDC pin of the drawn macro) are not covered here: they belong to the work on the interface timing and the drawn macro, and no run was made for them.
+The second landing was reviewed again: the write transient with mismatch seeds other than the project's, blocks at crossings of the specification's ranges that the crossings record had not covered, the power-down current split by consumer, and a review of the plan's new sections (D1 to D6, P1 to P5). "wtran", "wstress", "wwake" and "wm" are the benches of those names in signoff/smiora.toml, and "signoff run" is the CI run on a clean clone of commit bf6d1be (2026-12-25). D6, P2 and P4 (the power-down current) are in the next section. D4 (the input hold and READY) and P5 (the VDDC pin of the drawn macro) are not covered here: they belong to the work on the interface timing and the drawn macro, and no run was made for them.
 
 The restore moved under the wordline. R3's fix had the restore follow WWL down, so a cell's write of 0 was decided once WWL was already off, by the restore alone (D1). The row assist now restores VDDCELL while WWL is still up: WAS falls five delay cells after WWL rises and WWL three cells after that, so every cell written 1 is past its trip before the restore, and L2 lifts QB of every cell written 0 while A2 still holds its Q low. The restore rows keep R3's intent with the sign turned: VDDCELL back at 0.9 VDD at least 0.2 ns before WWL falls (wtran_restore_lead), and WWL down at least 1 ns before the falling edge (wtran_wwl_lead).
 
@@ -199,7 +199,7 @@ The restore moved under the wordline. R3's fix had the restore follow WWL down, 
 Power-down state
 ----------------
 
-D6, P2 and P4 of the third review were taken up with the power-down current. The power-down state is now designed consumer by consumer, and the power-down bench (pdcur) splits its supply by consumer through a variant of the top level, smiora_split, in which each consumer's supply or return is a pin of its own; the bench joins the pins again and ngspice's probes measure each join, so the parts add up to the macro's supply current within 0.0001 %. The retention level is what the asleep array settles to against its own leakage (retention, an operating point of the 16 rows with their assists, write drivers and retention block), and the hold margin is taken at a bound of that level (hnm_ret). "signoff run" is the CI run named in the README.
+D6, P2 and P4 of the third review were taken up with the power-down current. The power-down state is now designed consumer by consumer, and the power-down bench (pdcur) splits its supply by consumer through a variant of the top level, smiora_split, in which each consumer's supply or return is a pin of its own; the bench joins the pins again and ngspice's probes measure each join, so the parts add up to the macro's supply current within 0.0001 %. The retention level is what the asleep array settles to against its own leakage (retention, an operating point of the 16 rows with their assists, write drivers and retention block), and the hold margin is taken at a bound of that level (hnm_ret). "signoff run" is the CI run on a clean clone of commit f9f32b9 (2026-12-25), and "CI run of 4f48467" the one named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -225,9 +225,14 @@ D6, P2 and P4 of the third review were taken up with the power-down current. The
      - medium
      - MHDR is an sg13_hv_pmos of 500 um at L 0.4, driven by a thick-oxide pull-down of 100 um and an lv pull-up at L 0.26 (doc/attempts/header.md). Its on-resistance is 0.52 to 0.67 of the old lv header's.
      - pdcur's header figure and the wake rows. signoff run: 23.5 nA for the header and its drivers at ff (budget 50), against 234 nA; wake-up 1.237 cycles (limit 2) and VDDP at 0.978 VDD when ISO falls (at least 0.95) at ss; VDDP under a write wordline at least 0.978 VDD over the five corners.
+   * - HDR_OFF
+     - HDR_OFF was timed with 5 fF, where the macro hangs 110 fF.
+     - medium
+     - The constraints carry the real loads, and HDR_OFF has its own nor2_2 and buf_8 (doc/failures/seq-hdr-off-load.md).
+     - seqflow, CI run of 4f48467: setup 0.073 ns, hold 0.120 ns.
 
 The retention level and the hold margin there. The level of the asleep array is found at an operating point at every corner, the higher of all 0 and all 1. The hold margin is taken on one cell whose latches' ground and WBL sit at 250 mV, which the rows retention_level_fs and retention_level_sf hold the settled level under, so hnm_ret's 100 mismatch samples cost a cell's butterfly each rather than an operating point of the whole array. retention, signoff run: 228.1 mV (ff), 225.8 mV (fs), 222.9 mV (sf), 289.1 mV (ss) and 214.6 mV (tt), so under 250 mV at FS and SF and under 400 mV everywhere; its planted fault, the NMOS diode's gate on VSS, lifts the level at FS over 250 mV and is caught. hnm_ret, 100 samples each, signoff run: mean minus 6 sigma 236.4 mV at FS 1.08 V 100 C (mean 320.9, sigma 14.1) and 268.2 mV at SF 1.08 V -20 C (mean 335.4, sigma 11.2), goal at least 50 mV. The level settles within 2.4 us at FF 100 C and 3.1 ms at SS -20 C (doc/records.md).
 
 The levels while they move. The sequencer's withdrawn requests at E1 and E2 and a reset while asleep never switch the header or the footer (seqbench's cases, doc/seqbench.md), so VSSL and WBL do not move in them. At entry VSSL rises from ground to the retention level over microseconds (the retention settling record, doc/records.md), and WBL with it, while VDDP decays from VDD, so WBL, the only p+ region that follows VSSL, never stands more than the level above its well. At wake-up the footer closes at the edge that releases the header, and VSSL is back at ground before VDDP reaches 0.95 VDD (wwake, the first write after wake-up). Nothing is boosted in power-down, and every lv device sits between VDD and VSS.
 
-Where the power-down design left the write thinnest. Two rows of the previous landing now hold by a few picoseconds or millivolts, and neither has a mismatch row. The first write after wake-up at SS 1.08 V -20 C has WWL down 1.008 ns before the falling edge (wake_write_lead, at least 1 ns, 1.130 ns with the new header alone): ISO's driver and the wider RWL clamps slow the release, and the control now takes ISO from the sequencer's own output so that the assist select still leads the wordline. The boosted path's highest gate voltage is 1.594 V at SS 1.32 V -20 C (wstress_gate, at most 1.6 V, 1.584 V before), where the thick-oxide header keeps VDDP higher under the write.
+Where the power-down design left the write thinnest. The boosted path's highest gate voltage is 1.594 V at SS 1.32 V -20 C (wstress_gate, at most 1.6 V, 1.584 V before), where the thick-oxide header keeps VDDP higher under the write, and it has no mismatch row. The first write after wake-up at SS 1.08 V -20 C had WWL down only 1.008 ns before the falling edge in the signoff run (wake_write_lead, at least 1 ns): ISO's driver and the wider RWL clamps slow the release, and the control takes ISO from the sequencer's own output so that the assist select still leads the wordline. Part of the lost lead was HDR_OFF's weak driver, and with its own buf_8 the lead is 1.115 ns (CI run of 4f48467).

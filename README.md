@@ -35,7 +35,7 @@ The cell is the variation-tolerant 9T cell of "A Novel Variation-Tolerant 9T SRA
 
 ## Results
 
-The figures are from one run of `.ci/run` on a clean clone of commit f9f32b9 (2026-12-25) with an empty HOME, that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF PASS for both. The commits after f9f32b9 change only the docs and signoff/pending, and the whole CI was not run again for them. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro. The datasheet (doc/datasheet.md) gives the same figures by function, with the model's figures at every corner.
+The figures are from one run of `.ci/run` on a clean clone of commit 4f48467 (2026-12-26) with an empty HOME, that is `signoff run signoff/smiora.toml` and `signoff run signoff/sm_array.toml`, whose verdicts were SIGNOFF PASS for both. The commits after 4f48467 change only the docs and signoff/pending, and the whole CI was not run again for them. The corner of each figure is the one the specification names. "Extracted" means the drawn 16 x 16 array with its precharge row, extracted with capacitance only, inside an otherwise schematic macro. The datasheet (doc/datasheet.md) gives the same figures by function, with the model's figures at every corner.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -45,11 +45,11 @@ The figures are from one run of `.ci/run` on a clean clone of commit f9f32b9 (20
 | Write margin, mean minus 6 sigma | at least 50 mV | 410.0 mV (mean 594.0, sigma 30.7, 100 samples; WWL taken from where it reaches 99 % of its peak to the write enable's fall) | sf | schematic |
 | Read current over 15 idle cells' leakage | at least 100 | 18440 | ff | extracted |
 | Power-down current | at most 1000 nA (stretch 400 nA) | 192.6 nA (stretch met) | ff | extracted |
-| Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.237 cycles | ss | extracted |
+| Wake-up, SLEEP falling to correct data | at most 2 cycles | 1.234 cycles | ss | extracted |
 | Active power, alternating reads and writes | at most 500 uW | 256.2 uW (8 measured cycles) | tt | extracted |
-| Model read access against the transistors | at most 10 % | 0.08 to 2.7 % over the five corners (highest at ss) | every corner | model against extracted |
+| Model read access against the transistors | at most 10 % | 0.02 to 2.4 % over the five corners (highest at ss) | every corner | model against extracted |
 | Sequencer testbench and reset test, RTL and gates | 0 failures | 0 | | Icarus |
-| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 0.154 ns (setup, slow), 0.130 ns (hold, fast) | | flow |
+| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate, outputs loaded as in the macro | at least 0 | 0.073 ns (setup, slow), 0.120 ns (hold, fast) | | flow |
 | Sequencer routing and antenna violations | 0 | 0 | | flow |
 
 The project's own rows in the same run:
@@ -67,16 +67,16 @@ The project's own rows in the same run:
 | Storage node below ground; above its n-well | at most 0.3 V each | 0.213 V and 0.292 V (ss, the latter at 100 C); 0.201 V and 0.235 V (sf) | ss, sf | schematic row slice |
 | Highest gate voltage of the boosted path | at most 1.6 V | 1.594 V (ss 1.32 V -20 C) | every corner, 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
 | Largest p+ to n-well forward bias | at most 0.4 V | 0.371 V (fs 1.32 V 100 C) | every corner, 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
-| First write after wake-up: WWL down before the falling edge; Q - QB on the written side | at least 1 ns; at least 0.3 VDD | 1.008 ns (-20 C), 1.202 ns (100 C); 0.941 VDD | ss | schematic row slice with the sequencer |
+| First write after wake-up: WWL down before the falling edge; Q - QB on the written side | at least 1 ns; at least 0.3 VDD | 1.115 ns (-20 C), 1.234 ns (100 C); 0.939 VDD | ss | schematic row slice with the sequencer |
 | Unselected wordline peak, over VDD | at most 0.1 | 0.053 to 0.077 VDD over the five corners (highest at ff) | every corner | extracted |
 | Lowest precharged RBL reading 1, over VDD | at least 0.9 | 0.974 (fs) | every corner | extracted |
 | Stray Q crossings, wordlines missing | 0 | 0 and 0 at every corner | every corner | extracted |
 | Q pulses through half the supply inside a read (printed, no row; listed in signoff/pending) | | 1 (tt, ff, fs), 2 (ss, sf) | every corner | extracted |
-| RBL capacitance down to the sense trip; read current over the same swing | at most 25 fF; at least 19 uA | 24.2 fF; 24.9 uA | ss | model fit, extracted column |
+| RBL capacitance down to the sense trip; read current over the same swing | at most 25 fF; at least 19 uA | 24.2 fF; 24.8 uA | ss | model fit, extracted column |
 | Lowest VDDP under a write wordline, over VDD | at least 0.95 | 0.978 to 0.990 VDD over the five corners (lowest at ff) | every corner | extracted |
-| The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | 0.978 to 0.991 VDD over the five corners (lowest at ff); 16 bits at every corner | every corner | extracted |
-| VDDP over VDD when ISO falls at wake-up | at least 0.95 | 0.978 | ss | extracted |
-| Power-down current by consumer, the worse pattern: latches, header, read stacks from VDDP, ISO driver, retention block, assists' own | 180, 50, 85, 10, 10, 15 nA | 157.4, 23.5, 2.1, 7.3, 4.0, 0.4 nA; the parts within 0.00003 % of the total; 5.4 nA in all at tt (printed) | ff | extracted |
+| The same for the first write after a full discharge; its 16 bits read back | at least 0.95; 16 bits | 0.978 to 0.990 VDD over the five corners (lowest at ff); 16 bits at every corner | every corner | extracted |
+| VDDP over VDD when ISO falls at wake-up | at least 0.95 | 0.982 | ss | extracted |
+| Power-down current by consumer, the worse pattern: latches, header, read stacks from VDDP, ISO driver, retention block, assists' own | 180, 50, 85, 10, 10, 15 nA | 157.4, 23.5, 2.1, 7.3, 4.0, 0.4 nA; the parts within 0.00002 % of the total; 5.4 nA in all at tt (printed) | ff | extracted |
 | Retention level of the asleep array; the same under its 0.4 V well limit | at most 250 mV at fs and sf; at most 400 mV | 225.8 mV (fs), 222.9 mV (sf); 289.1 mV (ss), the highest of the five corners | fs, sf; every corner | extracted |
 | Hold margin at 250 mV of latch ground, mean minus 6 sigma | at least 50 mV (goal) | 236.4 mV (fs, mean 320.9, sigma 14.1), 268.2 mV (sf, mean 335.4, sigma 11.2), 100 samples each | fs, sf | schematic |
 | The drawn array: KLayout DRC, netgen LVS, our count of LU.b and wide-metal spacing | 0 errors, match, 0 | 0, match (2400 devices, 101 ports), 0 | | layout |
@@ -91,28 +91,28 @@ From ngspice's rusage ("Total analysis time") in the same CI run, summed over ea
 
 | Bench | Runs | CPU minutes, summed | Longest run (minutes) |
 |---|---|---|---|
-| function (every corner) | 5 | 193.9 | 42.1 (ss) |
-| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 54.2 | 0.7 |
-| pdcur (ff, tt) | 2 | 13.3 | 8.4 (tt) |
-| wm (sf, 100 samples) | 100 | 8.8 | 0.2 |
-| power (tt) | 1 | 7.6 | 7.6 |
-| retention (every corner) | 5 | 6.6 | 1.9 |
-| model (every corner: read and column blocks) | 5 | 5.2 | 1.0 |
-| wstress (every corner at 1.08 V and 1.32 V, -20 C and 100 C) | 20 | 5.0 | 0.3 |
-| access (ss, -20 C and 100 C) | 2 | 3.3 | 1.7 |
+| function (every corner) | 5 | 162.2 | 34.7 (ss) |
+| wtran (ss at -20 C and 100 C, sf; 30 samples each) | 90 | 51.4 | 0.7 |
+| pdcur (ff, tt) | 2 | 11.6 | 7.6 (ff) |
+| wm (sf, 100 samples) | 100 | 7.4 | 0.1 |
+| power (tt) | 1 | 6.5 | 6.5 |
+| wstress (every corner at 1.08 V and 1.32 V, -20 C and 100 C) | 20 | 4.8 | 0.3 |
+| model (every corner: read and column blocks) | 5 | 4.8 | 1.0 |
+| access (ss, -20 C and 100 C) | 2 | 3.0 | 1.5 |
 | planted faults (wwake, model, retention) | 4 | 2.9 | |
-| wake (ss) | 1 | 1.7 | 1.7 |
-| wwake (ss, -20 C and 100 C) | 2 | 1.1 | 0.6 |
-| rnm (fs, 100 samples) | 100 | 0.6 | 0.01 |
-| hnm_ret (fs and sf, 100 samples each) | 200 | 0.4 | 0.01 |
-| ratio (ff), in smiora and in sm_array | 2 | 0.4 | 0.2 |
-| Sum | | 305.0 | |
+| retention (every corner) | 5 | 2.4 | 0.7 |
+| wake (ss) | 1 | 1.4 | 1.4 |
+| wwake (ss, -20 C and 100 C) | 2 | 1.0 | 0.5 |
+| rnm (fs, 100 samples) | 100 | 0.4 | 0.01 |
+| ratio (ff), in smiora and in sm_array | 2 | 0.4 | 0.3 |
+| hnm_ret (fs and sf, 100 samples each) | 200 | 0.3 | under 0.01 |
+| Sum | | 260.2 | |
 
 The sequencer's benches run no ngspice, and seqbench runs in seconds.
 
-The whole of `.ci/run`, measured with `/usr/bin/time -v` around it: 20994.2 s of user time (349.9 CPU-minutes) and 88.6 s of system time, 48:49 on 8 cores, with no other run on the machine.
+The whole of `.ci/run`, measured with `/usr/bin/time -v` around it: 17453.4 s of user time (290.9 CPU-minutes) and 126.4 s of system time, 41:27 on 8 cores, with no other run on the machine.
 
-Not met: the sum is 305.0 minutes against 180, the function run at ss took 42.1 minutes against 20, and the whole run 349.9 CPU-minutes against 190, so on a 2-core machine it would take about 175 minutes, past CI's 120-minute stop (listed in signoff/pending, with four attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). Against the CI run of commit bf6d1be (294.8 CPU-minutes in sum, 325.4 of user time), the power-down rows add pdcur at tt (8.4), the retention bench (6.6), hnm_ret (0.4) and the retention fault, and the function bench took 3.8 more.
+Not met: the sum is 260.2 minutes against 180, the function run at ss took 34.7 minutes against 20, and the whole run 290.9 CPU-minutes against 190, so on a 2-core machine it would take about 145 minutes, past CI's 120-minute stop (listed in signoff/pending, with four attempts in doc/attempts/ci-budget.md and the measurements in doc/ci-time.md). Against the CI run of commit f9f32b9 (305.0 CPU-minutes in sum, 349.9 of user time), benches that no change since touched took less as well (wtran 51.4 against 54.2 minutes, wm 7.4 against 8.8, retention 2.4 against 6.6), so much of the difference is the machine's and not the design's.
 
 ## Ports
 
@@ -156,7 +156,7 @@ make test
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in `signoff/`. One bench at one corner can be run while designing with `signoff sim signoff/smiora.toml BENCH --corner tt`. The sequencer's testbench runs with `make seqbench`. The records outside CI run with `make pdcur-settled`, `make wake-late`, `make seqload` and `make model-record` (doc/model-record.md), and the crossings with `signoff sim signoff/records/outside_ci.toml BENCH --corner CORNER --samples 0`. The datasheet's plots in doc/plots are made with `make plots`, which runs their benches into build/plots and draws each PNG (`make plot-wm` and the like make one).
 
-The whole of `.ci/run` took 44:48 on 8 cores in the CI run under Results, over the 30 minutes aimed at, and 325.4 CPU-minutes of user time; each bench's CPU time is under Results.
+The whole of `.ci/run` took 41:27 on 8 cores in the CI run under Results, over the 30 minutes aimed at, and 290.9 CPU-minutes of user time; each bench's CPU time is under Results.
 
 ## Files
 

@@ -44,7 +44,7 @@ Every figure below names its source and its run.
 | model | The real-number SystemVerilog model rtl/smiora_model.sv, fitted to block simulations of the same corner (doc/model.md) |
 | flow | The sequencer routed by the stock OpenROAD flow, timed with the kit's Liberty (doc/seqflow.md) |
 
-"The CI run" is `.ci/run` on a clean clone of commit f9f32b9 (2026-12-25), whose `signoff run signoff/smiora.toml` made the figures. The corners are those of the specification:
+"The CI run" is `.ci/run` on a clean clone of commit 4f48467 (2026-12-26), whose `signoff run signoff/smiora.toml` made the figures. The corners are those of the specification:
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -86,11 +86,11 @@ From the model bench in the CI run, one run at each corner:
 
 | Figure | tt | ss | ff | fs | sf | Source |
 |---|---|---|---|---|---|---|
-| Clock to Q, read of 0 after a read of 1, farthest row and column (ns) | 1.233 | 2.117 | 0.870 | 1.567 | 1.694 | model |
-| The same on the transistors (ns) | 1.247 | 2.176 | 0.871 | 1.579 | 1.720 | extracted, the model bench's read block |
-| Model against the transistors | 1.2 % | 2.7 % | 0.1 % | 0.7 % | 1.5 % | limit 10 % |
-| Clock to RWL at 90 % (ns) | 0.560 | 0.887 | 0.412 | 0.723 | 0.717 | model fit |
-| Clock to the Q latch opening (ns) | 0.778 | 1.124 | 0.613 | 1.008 | 0.939 | model fit |
+| Clock to Q, read of 0 after a read of 1, farthest row and column (ns) | 1.234 | 2.119 | 0.864 | 1.581 | 1.680 | model |
+| The same on the transistors (ns) | 1.245 | 2.172 | 0.868 | 1.581 | 1.711 | extracted, the model bench's read block |
+| Model against the transistors | 0.9 % | 2.4 % | 0.5 % | 0.02 % | 1.8 % | limit 10 % |
+| Clock to RWL at 90 % (ns) | 0.564 | 0.889 | 0.407 | 0.739 | 0.709 | model fit |
+| Clock to the Q latch opening (ns) | 0.776 | 1.126 | 0.631 | 1.015 | 0.942 | model fit |
 
 The specification's access row is the access bench at SS 1.08 V on the extracted array: 2.198 ns at -20 C and 2.095 ns at 100 C in the CI run, against 4 ns (stretch 2.5 ns). Across temperature at SS it moves little (extracted, `make plot-access` on the design of commit bf6d1be, doc/plots/README.md):
 
@@ -123,9 +123,9 @@ From the CI run, except the records:
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
-| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | 1.237 cycles | at most 2 | ss | extracted |
+| Wake-up, SLEEP falling to correct read data, VDDP from 0 V | 1.234 cycles | at most 2 | ss | extracted |
 | The same with SLEEP falling just after a falling edge | 1.788 cycles | | ss | extracted, record outside CI on the design of the second landing (doc/records.md) |
-| VDDP over VDD when ISO falls | 0.978 | at least 0.95 (project row) | ss | extracted |
+| VDDP over VDD when ISO falls | 0.982 | at least 0.95 (project row) | ss | extracted |
 | Power-down current, array, header and gated periphery, the worse stored pattern | 192.6 nA | at most 1000 (stretch 400) | ff | extracted |
 | The same at the typical corner | 5.38 nA | | tt | extracted |
 | The same after 40 us, entered through the sequencer | 192.8 nA | | ff | extracted, record outside CI (doc/records.md) |
@@ -166,14 +166,14 @@ The wake-up from a discharged VDDP at SS (extracted, `make plot-wake` on the des
 | Write margin, mean minus 6 sigma, 100 samples | 410.0 mV (mean 594.0 mV, sigma 30.7 mV) | at least 50 mV | sf | schematic |
 | Read current over the leakage of 15 idle cells on one RBL | 18440 | at least 100 | ff | extracted |
 | Power-down current | 192.6 nA | at most 1000 nA (stretch 400 nA) | ff | extracted |
-| Wake-up | 1.237 cycles | at most 2 cycles | ss | extracted |
+| Wake-up | 1.234 cycles | at most 2 cycles | ss | extracted |
 | Active power, reads and writes alternating at 100 MHz | 256.2 uW | at most 500 uW | tt | extracted |
 | Function: unique row patterns, their inverse, power-down and wake-up | 768 bits at every corner | 768 bits | every corner | extracted |
 | Lowest VDDP while a WWL is high, over VDD | 0.978 to 0.990 (lowest at ff) | at least 0.95 (project row) | every corner | extracted |
-| Highest gate voltage of the boosted wordline path | 1.584 V (SS 1.32 V -20 C) | at most 1.6 V | every corner at 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
-| Every cell of the written row on its written side as WWL falls, 30 samples, over VDD | 0.926 or more | at least 0.3 (project row) | SS -20 C and 100 C, SF -20 C | schematic row slice |
-| RBL capacitance, down to the sense trip | 24.0 fF | at most 25 fF (project row) | ss | model fit, extracted column |
-| Read current, down to the sense trip | 24.4 uA | at least 19 uA (project row) | ss | model fit, extracted column |
+| Highest gate voltage of the boosted wordline path | 1.594 V (SS 1.32 V -20 C) | at most 1.6 V | every corner at 1.08 V and 1.32 V, -20 C and 100 C | schematic row slice |
+| Every cell of the written row on its written side as WWL falls, 30 samples, over VDD | 0.922 or more | at least 0.3 (project row) | SS -20 C and 100 C, SF -20 C | schematic row slice |
+| RBL capacitance, down to the sense trip | 24.2 fF | at most 25 fF (project row) | ss | model fit, extracted column |
+| Read current, down to the sense trip | 24.8 uA | at least 19 uA (project row) | ss | model fit, extracted column |
 
 Every figure of the table is from the CI run. The read butterfly at FS 1.08 V 100 C with its largest square (schematic, nominal sample), and the spread of the write margin at SF 1.08 V -20 C (schematic, 100 samples), both from `make plots` on the design of commit bf6d1be:
 
@@ -188,15 +188,17 @@ From the CI run.
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | Failures of the self-checking testbench and reset test, RTL and gates | 0 | 0 | Icarus, RTL and synthesised gates (doc/seqbench.md) |
-| Worst setup slack, slow and fast Liberty, 5 % derate | 0.154 ns | at least 0 | flow |
-| Worst hold slack, slow and fast Liberty, 5 % derate | 0.130 ns | at least 0 | flow |
+| Worst setup slack, slow and fast Liberty, 5 % derate | 0.073 ns | at least 0 | flow |
+| Worst hold slack, slow and fast Liberty, 5 % derate | 0.120 ns | at least 0 | flow |
 | Routing and antenna violations | 0 | 0 | flow |
+
+The slack is timed with the loads that the macro hangs on each output: 110 fF on HDR_OFF (the header, the retention block, the 16 write drivers' sleep and hold switches and the wire) and 20 fF on ISO (the ISO driver and the control), the largest measured over the five corners rounded up (record outside CI, doc/records.md), and an estimated 20 fF on READY and ASLEEP. HDR_OFF has its own gate and a buf_8, and the routed block drives every output from the same cell as the netlist that the benches simulate (doc/seqflow.md).
 
 ## Layout
 
-The drawn core sm_array is 46.44 um by 79.06 um (3672 um2) and holds the 16 x 16 cells, three tap columns and the precharge row (doc/layout.md). In the CI run it passes the kit's KLayout DRC with no error and netgen LVS against its schematic (2400 devices), and our own count of LU.b and wide-metal spacing gives 0. The rest of the macro (decoder, control, sense, write drivers, header and row assists) is simulated from its schematics and is not drawn, because the specification asks for a drawn array core alone, so the macro has no full layout and no area figure. The sequencer alone routes in a 100 um square die around a 60 um core with 584 um2 of cells.
+The drawn core sm_array is 46.44 um by 79.06 um (3672 um2) and holds the 16 x 16 cells, three tap columns and the precharge row (doc/layout.md). In the CI run it passes the kit's KLayout DRC with no error and netgen LVS against its schematic (2400 devices), and our own count of LU.b and wide-metal spacing gives 0. The rest of the macro (decoder, control, sense, write drivers, header and row assists) is simulated from its schematics and is not drawn, because the specification asks for a drawn array core alone, so the macro has no full layout and no area figure. The sequencer alone routes in a 100 um square die around a 60 um core with 522.5 um2 of cells.
 
-The lower left corner of the drawn array (`make layout-plot`) and the routed sequencer (`make seqflow-plot`, from the flow run at commit 792203a):
+The lower left corner of the drawn array (`make layout-plot`) and the routed sequencer (`make seqflow-plot`, from the flow run at commit 0f14f32):
 
 ![Corner of the drawn array](plots/sm_array_corner.png)
 
