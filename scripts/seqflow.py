@@ -137,8 +137,6 @@ def output_drivers(text):
         raise FlowError("the netlist declares no output")
     drivers = {port: [] for port in ports}
     for cell, name, body in INSTANCE.findall(text):
-        if cell in ("module", "input", "output", "wire", "assign"):
-            continue
         for pin, net in CONNECTION.findall(body):
             if pin in CELL_OUTPUTS and net in drivers:
                 drivers[net].append((cell, name.lstrip("\\")))
